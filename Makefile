@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH         := $(CURDIR)/.venv/bin:$(PATH)
 
-include mk/gmid.mk
+include $(wildcard mk/*.mk)
 
 .PHONY: setup test unit signoff channel schedule pending
 
