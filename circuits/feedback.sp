@@ -48,7 +48,23 @@ XMd  x   vbp vdd vdd plong100
 * Leakage compensation
 * ----------------------------------------------------------------------------
 
-XMc  in   comp vdd vdd plong100                                                                 $ IC 3.7 at 10 nA, gm/ID 6.7
+* A long source is no quieter where the shaper looks, because the gate
+* capacitance of its segments grounds the inner nodes above 100 kHz and
+* leaves the drain-end segment alone. A short source in weak inversion under
+* a triode degeneration of ten segments gave 7 % less ENC at ss_hot.
+XMc  in   comp cs  vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ IC 0.02 at 12 nA, gm/ID 17.5
+
+* degeneration, gates on vss, 75 mV at 12 nA and typical
+XMg0 cs   vss  ng1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.6 MOhm a segment
+XMg1 ng1  vss  ng2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg2 ng2  vss  ng3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg3 ng3  vss  ng4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg4 ng4  vss  ng5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg5 ng5  vss  ng6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg6 ng6  vss  ng7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg7 ng7  vss  ng8 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg8 ng8  vss  ng9 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMg9 ng9  vss  vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * C_X, about 3.6 pF
 XCx1 vss  x    vss vss sky130_fd_pr__nfet_01v8 W=20 L=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
