@@ -51,11 +51,4 @@ XM9a vcn  vcn       n9a  vss sky130_fd_pr__nfet_01v8 W=0.5  L=20 nf=1 ad=0.145 a
 XM9b n9a  vcn       n9b  vss sky130_fd_pr__nfet_01v8 W=0.5  L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM9c n9b  vcn       vss  vss sky130_fd_pr__nfet_01v8 W=0.5  L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads, removed when drawn
-* ----------------------------------------------------------------------------
-
-Cw_in  in  vss 3f
-Cw_out out vss 3f
-
 .ends csa

@@ -78,12 +78,4 @@ XMk1 st   out  vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 
 XMk2 st   vbp  vdd  vdd plong100
 XMk3 vdd  st   x    vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads, removed when drawn
-* ----------------------------------------------------------------------------
-
-Cw_x    x    vss 2f
-Cw_tail tail vss 1f
-Cw_fb   in   out 0.3f
-
 .ends feedback
