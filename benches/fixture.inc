@@ -4,7 +4,7 @@
 
 .param code=8
 .param vref=0.8 vthoff=40m
-.param ibias_csa=320n ibias_fb=4n ibias_disc=120n ibias_dac=16n
+.param ibias_csa=320n ibias_fb=4n ibias_disc=120n ibias_dac=13n
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -20,9 +20,11 @@ Idisc   vdd  ibias_disc PWL(0 {ramp_from*ibias_disc} {ramp_time} {ibias_disc})
 Idac    vdd  ibias_dac  PWL(0 {ramp_from*ibias_dac}  {ramp_time} {ibias_dac})
 
 * periphery drive through 10 kOhm
+* vth stays at vref + vthoff unless a bench ramps it to find a DC trip point.
+.param vth_from={vref+vthoff} vth_to={vref+vthoff} vth_hold=2u vth_ramp=400u
 Vref    vref_drv 0 {vref}
 Rref    vref_drv vref 10k
-Vth     vth_drv  0 {vref+vthoff}
+Vth     vth_drv  0 PWL(0 {vth_from} {vth_hold} {vth_from} {vth_hold+vth_ramp} {vth_to})
 Rth     vth_drv  vth  10k
 Vt0     trim0_drv 0 {bit0*vdd}
 Vt1     trim1_drv 0 {bit1*vdd}

@@ -14,6 +14,8 @@ import sys
 import threading
 from pathlib import Path
 
+import numpy as np
+
 from catchpulse import measure
 
 # ------------------------------------------------------------------------------
@@ -50,14 +52,10 @@ def fixture_value(values, name, path=FIXTURE):
 
 
 _FIXTURE = fixture_parameters(FIXTURE)
-IBIAS_CSA = fixture_value(_FIXTURE, "ibias_csa")
-IBIAS_FB = fixture_value(_FIXTURE, "ibias_fb")
-IBIAS_DISC = fixture_value(_FIXTURE, "ibias_disc")
-IBIAS_DAC = fixture_value(_FIXTURE, "ibias_dac")
 VREF = fixture_value(_FIXTURE, "vref")
 VTHOFF = fixture_value(_FIXTURE, "vthoff")
-SOURCE_RESISTANCE = 10e3
-SENSOR_CAPACITANCE = 50e-15
+RAMP_HOLD = fixture_value(_FIXTURE, "vth_hold")
+RAMP_TIME = fixture_value(_FIXTURE, "vth_ramp")
 
 TARGET_E = 1000
 MIDDLE_CODE = 8
@@ -72,9 +70,9 @@ TRAN_STOP = 8e-6
 TRAN_STEP = 1e-9
 TRAN_MAX_STEP = 10e-9
 
+DECISION_CHARGES_E = (800, 1200)
+
 RAMP_SPAN = 0.2
-RAMP_HOLD = 2e-6
-RAMP_TIME = 400e-6
 RAMP_MAX_STEP = 100e-9
 REPEAT_LIMIT = 0.2e-3
 
@@ -162,50 +160,19 @@ def pulse_points(start):
     return " ".join(f"{time:.9e} {current}" for time, current in zip(times, currents))
 
 
-def deck_text(settings, channel_file, cell_library):
-    r = SOURCE_RESISTANCE
+def deck_text(settings, channel_file, cell_library, fixture=FIXTURE):
     return f"""* threshold search of one mismatch sample
 .include "{settings.header}"
 .include "{settings.netlist}"
 .include "{cell_library}"
 .include "{channel_file}"
+.include "{Path(fixture).resolve()}"
 
-.param qpulse={GAIN_CHARGE_E} bit0=0 bit1=0 bit2=0 bit3=1
-.param vthoff={settings.vthoff!r} ileak={settings.ileak!r}
-.param vth_from={{{VREF!r}+vthoff}} vth_to={{{VREF!r}+vthoff}}
+.param qpulse={GAIN_CHARGE_E} ileak={settings.ileak!r}
 .param ipeak={{qpulse*{measure.ELECTRON_CHARGE!r}/5e-9}}
-
-* supply, references and bias currents
-Vsupply     vdd         0   {{vdd}}
-Vref        vref_source 0   dc {VREF!r}
-Rref        vref_source vref {r:g}
-Vthreshold  vth_source  0   PWL(0 {{vth_from}} {RAMP_HOLD:.10g} {{vth_from}} {RAMP_HOLD + RAMP_TIME:.10g} {{vth_to}})
-Rthreshold  vth_source  vth {r:g}
-Ibias_csa   vdd ibias_csa   dc {IBIAS_CSA!r}
-Ibias_fb    vdd ibias_fb    dc {IBIAS_FB!r}
-Ibias_disc  vdd ibias_disc  dc {IBIAS_DISC!r}
-Ibias_dac   vdd ibias_dac   dc {IBIAS_DAC!r}
-
-* trim code
-Vtrim0      trim0_source 0  dc {{bit0*vdd}}
-Rtrim0      trim0_source trim0 {r:g}
-Vtrim1      trim1_source 0  dc {{bit1*vdd}}
-Rtrim1      trim1_source trim1 {r:g}
-Vtrim2      trim2_source 0  dc {{bit2*vdd}}
-Rtrim2      trim2_source trim2 {r:g}
-Vtrim3      trim3_source 0  dc {{bit3*vdd}}
-Rtrim3      trim3_source trim3 {r:g}
-
-* sensor
-Csensor     in 0 {SENSOR_CAPACITANCE!r}
-Ileak       in 0 dc {{ileak}}
-Idet        in 0 PWL({pulse_points(PULSE_START)})
+Idet in 0 PWL({pulse_points(PULSE_START)})
 
 Xchannel in out hit vref vth ibias_csa ibias_fb ibias_disc ibias_dac trim0 trim1 trim2 trim3 vdd 0 channel
-
-* next stage on its own supply
-Vload       vdd_load 0 {{vdd}}
-Xload       hit 0 0 vdd_load vdd_load hit_b {LOAD_CELL}
 
 .save v(out) v(hit) v(vth)
 .end
@@ -257,6 +224,7 @@ class Ngspice:
     """One interactive ngspice process, fed through its standard input."""
 
     def __init__(self, folder, log):
+        self.folder = Path(folder)
         self.log = open(log, "w")
         self.answers = 0
         # stdbuf keeps ngspice's output line by line, or the marker would never arrive.
@@ -268,7 +236,8 @@ class Ngspice:
         # An interactive ngspice asks on stdin whether to run a deck with parameter
         # errors, and would wait forever; otherwise it quits.
         try:
-            self.send("unset interactive", "set num_threads=1", "set numdgt=12")
+            self.send("unset interactive", "set num_threads=1", "set numdgt=12",
+                      "set wr_singlescale", "set wr_vecnames")
         except NgspiceError:
             self.close()
             raise
@@ -326,10 +295,10 @@ class Ngspice:
 # ------------------------------------------------------------------------------
 
 
-def code_bits(code):
+def check_code(code):
     if not 0 <= code < CODES:
         raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
-    return [(code >> bit) & 1 for bit in range(4)]
+    return code
 
 
 def nearest_code(values, target):
@@ -355,8 +324,8 @@ class Channel:
     def configure(self, code, charge_e, vth_from=None, vth_to=None):
         vth_from = self.operating_vth if vth_from is None else vth_from
         vth_to = vth_from if vth_to is None else vth_to
-        commands = [f"alterparam bit{bit}={value}" for bit, value in enumerate(code_bits(code))]
-        commands += [f"alterparam qpulse={charge_e:.10g}",
+        commands = [f"alterparam code={check_code(code)}",
+                     f"alterparam qpulse={charge_e:.10g}",
                      f"alterparam vth_from={vth_from:.10g}",
                      f"alterparam vth_to={vth_to:.10g}"]
         # reset evaluates the kit's mismatch parameters again, so the sample's seed is set first.
@@ -421,6 +390,31 @@ class Channel:
             raise NgspiceError(f"hit is high before the pulse at code {code}: {values}")
         return values["hit_after"] > self.half
 
+    def rising_edges(self, code, charge_e):
+        """Rising edges of hit after one pulse; an edge before the pulse fails the sample."""
+        self.configure(code, charge_e)
+        record = self.spice.folder / "decision.txt"
+        record.unlink(missing_ok=True)
+        self.spice.send(
+            f"tran {TRAN_STEP:.10g} {TRAN_STOP:.10g} 0 {TRAN_MAX_STEP:.10g}",
+            f"wrdata {record.name} v(hit)",
+            "destroy all")
+        data = measure.read_wrdata(record, ["time", "v(hit)"])
+        if data["time"][-1] < TRAN_STOP * (1 - 1e-6):
+            raise NgspiceError(f"{record}: the record ends before {TRAN_STOP:.3g} s")
+        edges = measure.rising_edges(data["time"], data["v(hit)"], self.settings.vdd)
+        if np.any(edges < PULSE_START - measure.BASELINE_TO):
+            raise NgspiceError(f"hit rises before the pulse at code {code}: {edges}")
+        return len(edges)
+
+    def wrong_decisions(self, code):
+        """Pulses below the target that fire, or above it that do not fire exactly once."""
+        wrong = 0
+        for charge in DECISION_CHARGES_E:
+            expected = 1 if charge > TARGET_E else 0
+            wrong += self.rising_edges(code, charge) != expected
+        return wrong
+
     def pulse_threshold(self, code):
         return measure.bisect_threshold(lambda charge: self.fires(code, charge),
                                         BISECT_LOW_E, BISECT_HIGH_E, BISECT_STEPS)
@@ -444,6 +438,7 @@ def search(channel):
         if code not in pulse:
             pulse[code] = channel.pulse_threshold(code)
     chosen = nearest_code({code: pulse[code] for code in candidates}, TARGET_E)
+    wrong = channel.wrong_decisions(chosen)
 
     repeat = channel.dc_threshold(0)
     if abs(repeat - dc_volts[0]) > REPEAT_LIMIT:
@@ -456,10 +451,12 @@ def search(channel):
         "trim_code": chosen,
         "gain_uv_per_e": gain * 1e6,
         "pulse_excess_e": excess,
+        "wrong_decisions": wrong,
     }
 
 
-def run(settings):
+def open_channel(settings):
+    """Write the sample's deck and load it into one ngspice process."""
     folder = Path(settings.folder)
     if settings.cell_library is None:
         root = os.environ.get("PDK_ROOT", "").strip()
@@ -475,13 +472,21 @@ def run(settings):
     deck = folder / "threshold.sp"
     deck.write_text(deck_text(settings, channel_file, settings.cell_library))
 
-    log = folder / "threshold.log"
-    spice = Ngspice(folder, log)
+    spice = Ngspice(folder, folder / "threshold.log")
     try:
         spice.send(f"source {deck.name}")
+    except NgspiceError as error:
+        spice.close()
+        raise NgspiceError(f"{error} (see {folder / 'threshold.log'})") from None
+    return spice
+
+
+def run(settings):
+    spice = open_channel(settings)
+    try:
         return search(Channel(spice, settings))
     except NgspiceError as error:
-        raise NgspiceError(f"{error} (see {log})") from None
+        raise NgspiceError(f"{error} (see {spice.folder / 'threshold.log'})") from None
     finally:
         spice.close()
 

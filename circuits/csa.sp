@@ -41,7 +41,7 @@ XMf4 nf3       vdd  vbn  vss sky130_fd_pr__nfet_01v8 W=0.5  L=20 nf=1 ad=0.145 a
 XCf  vss       vbn  vss  vss sky130_fd_pr__nfet_01v8 W=10   L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 0.7 pF
 
 * PMOS cascode bias
-XM6a vcp  ibias_csa n6   vss sky130_fd_pr__nfet_01v8 W=0.5  L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ IC 8, half the unit current
+XM6a vcp  ibias_csa n6   vss sky130_fd_pr__nfet_01v8 W=0.5  L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ IC 15, half the unit current
 XM6b n6   ibias_csa vss  vss sky130_fd_pr__nfet_01v8 W=0.5  L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM7  vcp  vcp       vdd  vdd sky130_fd_pr__pfet_01v8 W=0.5  L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ IC 4.5, V_SG 1.35 V
 

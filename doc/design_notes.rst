@@ -107,6 +107,23 @@ bench with 10 nA of leakage.
        3.3 uA
      - 128 e-
      - 144 e-
+   * - 4
+     - Compensation source of 10 to 20 segments in stronger inversion,
+       its gate driven from X through an NMOS follower and a 0.84 pF
+       filter
+     - 127 e-
+     - 144 e-
+   * - 5
+     - Short compensation source (W 2 um, L 2 um, weak inversion) under a
+       triode degeneration of ten 0.5 x 20 um segments, then the
+       amplifier bias lowered to 320 nA for the power margin
+     - 118 e-, then 119 e-
+     - 135 e-, then 137 e-
+   * - 6
+     - Load units and their reference at half width (gm/ID 5 instead of
+       8), a fourth cascode-bias segment to keep the load saturated
+     - 117 e-
+     - 133 e-
 
 Attempt 1 was run with a stand-in discriminator, attempt 2 in the sign-off
 run of revision 5a0e439 and attempt 3 in that of revision fb9312a, which
@@ -114,6 +131,20 @@ meets the row at every corner on the schematic. A shorter discharge trades
 parallel noise against ballistic deficit. At I_fb = 4 nA the typical gain is
 49.8 uV/e- and the slow corners keep about 15 % above the 35 uV/e- floor.
 The amplifier current is bounded by the power row (9.1 uW at typical).
+
+Attempts 4 to 6 aimed at 10 % of margin before the core is drawn (at most
+135 e- at every corner). Attempt 4 was run on copies of the noise bench deck
+at tt and ss_hot with the changed netlist, kept outside the repository.
+Attempt 5 was run with ``signoff sim`` on the noise bench at tt and ss_hot
+on revision 4e9d675, and attempt 6 on revision 5b57f37, where the other
+corners gave 115 e- (ss_cold), 104 e- (ff_cold) and 120 e- (ff_hot). A noise
+breakdown of the same deck at ss_hot before attempt 4 gave, in e- rms at the
+output divided by the gain, 84 from the leakage, 82 from the compensation
+source, 41 from the load, 39 from the pair side Mb, 35 from the input
+device, 26 from each tail unit and 25 from Ma. Attempt 4 failed for the
+reason given in entry 1.15. A faster discharge (I_fb of 6 nA) was also run
+at ss_hot on the scratch deck and gave 137 e- with the gain down to
+37.9 uV/e-, under the 38.5 uV/e- aimed at, so it was not taken.
 
 1.10 Long narrow devices fail the slow corner
 ---------------------------------------------
@@ -141,6 +172,16 @@ step is 4.7 mV (about 95 e-) at I_u = 16 nA instead of 3.6 mV. The unit was
 kept at 16 nA for the trim range at -20 C. The quantisation then adds about
 27 e- rms to the trimmed dispersion.
 
+With the degenerated compensation source the untrimmed spread fell to
+154 e- rms (threshold bench, 30 samples at tt, ``signoff sim`` on the
+circuits of revision 5b57f37 with the 16 nA unit), so the step was chosen again against that
+range. The trim covers plus and minus 7.5 steps, and the step scales with
+U_T, so at -20 C it is 0.84 times the typical one. Plus and minus 3 sigma at
+-20 C then needs a step of at least 73 e- at typical. The unit is now 13 nA
+(a step of about 77 e-), which gave 27.9 e- rms trimmed and 153.8 e- rms
+untrimmed over the same 30 samples, with codes 3 to 10 chosen and no wrong
+decision on the 800 e- and 1200 e- pulses.
+
 1.13 DC sweeps under the sign-off's compatibility mode
 ------------------------------------------------------
 
@@ -158,6 +199,39 @@ the transient. The power row carries no leakage condition, so its deck sets
 10 nA itself. The stability bench instantiates the blocks one by one to cut
 the loops, so an intact channel sits beside it, which both pulls in the
 core's schematic and shows that the probes leave the operating point alone.
+
+1.15 A long compensation source is noisy where the shaper looks
+---------------------------------------------------------------
+
+Stacks of 10 to 20 segments, with their gate moved down by a follower so
+that they ran in stronger inversion, left the ENC unchanged (attempt 4). The
+noise breakdown put nearly all of the source's noise in the segment at the
+drain end. Above about 100 kHz the gate capacitance of each 0.5 x 20 um
+segment (about 80 fF) grounds the inner nodes of the stack, so at the
+shaper's frequencies the source behaves as its last segment alone, in
+moderate inversion. The source is now one short device in weak inversion
+under a degeneration of ten triode segments with their gates on ``vss``,
+which lowered the ENC at ss_hot by 9 e-. The follower and its filter were
+removed.
+
+1.16 Less cascode-bias current put the load in triode
+-----------------------------------------------------
+
+Halving the width of the cascode-bias devices M6a and M6b for power
+moved ``vcn`` down, left the load node at 0.18 V and cost 6 % of gain at
+typical and 5 e- of ENC at ss_hot. The bias branches keep their current,
+and the power margin comes from the amplifier bias instead (320 nA in
+place of 340 nA, 8.6 uW at typical).
+
+1.17 Half-width load units at the edge of saturation
+----------------------------------------------------
+
+At half width the load units need more V_DS, and with three cascode-bias
+segments the load node sat at 0.28 V against a BSIM saturation voltage of
+0.32 V, which cost 1.2 % of gain at ss_hot. A fourth segment in the
+cascode-bias stack raises ``vcn`` to 1.05 V and the load node to 0.34 V at
+typical, which restores the gain (39.7 uV/e- at ss_hot, pulse bench with
+``signoff sim`` on revision 5b57f37).
 
 2. Cases checked and found not to hold
 ======================================

@@ -38,8 +38,8 @@ the bench or test that covers it.
      - Settling is judged against the operating-point value of ``out``,
        which must lie within 10 mV of ``vref``, over 6 ms. A clamp on X,
        enabled only while ``out`` is near ground, starts the loop.
-     - Startup bench at both leakage ends. The planted start-up fault is
-       not built yet and is listed as pending.
+     - Startup bench at both leakage ends, and the planted fault that
+       reverses the start-up clamp, which the startup row catches.
    * - R3
      - A 20000 e- deposit leaves charge on X, and the baseline 5 us later
        hides a 1500 e- hit.
@@ -90,3 +90,55 @@ the bench or test that covers it.
      - One ngspice process a sample, stepping the code and the charge with
        ``alterparam`` and ``reset``.
      - CI time printed by ``.ci/run``.
+
+2. Layout findings
+==================
+
+The layout plan was reviewed after the first channel had landed, against
+the landed circuits and the sign-off's rules, with small extractions of a
+bare MIM unit. The table below keeps its findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Once the core has a layout, only its flat extracted subcircuit is in
+       a bench's netlist, so a stability bench that instantiates ``csa``
+       and ``feedback`` apart stops at every corner.
+     - serious
+     - The stability bench finds each loop's margin on the intact channel
+       from the damping of its closed-loop response, compared with the
+       double-injection figures on the schematic.
+     - Stability rows and their mismatch rows on the extracted core. The
+       comparison with the double-injection bench is ``make
+       stability-compare``.
+   * - L2
+     - The tail-node rule of R7 already fails on the schematic's device
+       capacitance, and the discharge margin at ``ff_cold`` falls about
+       2.5 degrees a femtofarad of tail wiring.
+     - serious
+     - An absolute budget of 3 fF of wiring on the tail node, read from
+       the extracted netlist.
+     - ``stability_discharge`` row on the extracted core at ``ff_cold``,
+       and ``make budget``.
+   * - L3
+     - End dummies that share diffusion with an active device keep its
+       drain, so the layout holds devices that the schematic lacks.
+     - serious
+     - Every dummy has its own diffusion with every terminal on ``vss``.
+     - LVS of the core's configuration.
+   * - L4
+     - A bare MIM unit already extracts 0.11 to 0.14 fF between its plates,
+       and an ``out`` plate over the input gate adds more, which spends the
+       0.3 fF budget between ``in`` and ``out`` before any wire is drawn.
+     - moderate
+     - The budget counts every capacitance between the two nets outside
+       the MIM device, C_F sits beside the input device over grounded
+       substrate, and the schematic was given ENC margin before drawing.
+     - ``make budget``, and the gain and ENC rows on the extracted core.

@@ -22,12 +22,12 @@ STANDIN_ATTENUATION = 0.7743
 # ------------------------------------------------------------------------------
 
 
-def test_code_bits():
-    assert threshold.code_bits(8) == [0, 0, 0, 1]
-    assert threshold.code_bits(5) == [1, 0, 1, 0]
-    assert threshold.code_bits(15) == [1, 1, 1, 1]
-    with pytest.raises(ValueError):
-        threshold.code_bits(16)
+def test_check_code():
+    assert threshold.check_code(0) == 0
+    assert threshold.check_code(15) == 15
+    for code in (-1, 16):
+        with pytest.raises(ValueError, match="outside 0 to 15"):
+            threshold.check_code(code)
 
 
 @pytest.mark.parametrize("values, chosen", [
@@ -59,6 +59,7 @@ class FakeChannel:
     def __init__(self, offset_e, step_e=75.0, excess=150.0, drift=0.0):
         self.offset_e, self.step_e, self.excess, self.drift = offset_e, step_e, excess, drift
         self.pulsed = []
+        self.decided = []
         self.dc_calls = 0
 
     def gain(self):
@@ -72,6 +73,11 @@ class FakeChannel:
     def pulse_threshold(self, code):
         self.pulsed.append(code)
         return 850 + self.offset_e + (code - 8) * self.step_e + self.excess
+
+    def wrong_decisions(self, code):
+        self.decided.append(code)
+        trip = 850 + self.offset_e + (code - 8) * self.step_e + self.excess
+        return sum((charge > trip) != (charge > 1000) for charge in threshold.DECISION_CHARGES_E)
 
 
 @pytest.mark.parametrize("offset_e, code", [
@@ -87,6 +93,8 @@ def test_search_picks_code_nearest_on_pulses(offset_e, code):
     assert found["pulse_excess_e"] == pytest.approx(150)
     assert found["gain_uv_per_e"] == pytest.approx(50)
     assert channel.pulsed[0] == 8 and len(channel.pulsed) == len(set(channel.pulsed)) <= 4
+    assert channel.decided == [code]
+    assert found["wrong_decisions"] == 0
 
 
 def test_search_corrects_for_the_pulse_excess():
@@ -95,6 +103,13 @@ def test_search_corrects_for_the_pulse_excess():
     found = threshold.search(channel)
     assert found["trim_code"] == 8
     assert 10 not in channel.pulsed
+
+
+def test_search_reports_wrong_decisions_at_the_chosen_code():
+    # A step of 450 e- leaves the nearest code 225 e- off, past the 800 e- pulse.
+    found = threshold.search(FakeChannel(-225.0, step_e=450.0))
+    assert found["trimmed_e"] == pytest.approx(775)
+    assert found["wrong_decisions"] == 1
 
 
 def test_search_fails_when_code_0_moves():
@@ -164,7 +179,7 @@ def test_channel_copy_rejects(tmp_path):
     with pytest.raises(ValueError, match="no .subckt channel"):
         threshold.channel_copy(other, CASES / "threshold_netlist.sp")
     kit = tmp_path / "kit.sp"
-    kit.write_text(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.subckt channel a b\n.ends\n")
+    kit.write_text(f".lib {tmp_path}/nokit/libs.tech/combined/models.lib.spice tt\n.subckt channel a b\n.ends\n")
     assert threshold.channel_copy(kit, CASES / "threshold_netlist.sp").startswith("* left to the header")
     with pytest.raises(FileNotFoundError):
         threshold.channel_copy(tmp_path / "absent.sp", CASES / "threshold_netlist.sp")
@@ -176,21 +191,48 @@ def test_deck_text():
     text = threshold.deck_text(settings, Path("/f/channel.sp"), Path("/c.spice"))
     lines = text.splitlines()
     assert lines[0].startswith("* ")
-    assert lines[1:5] == ['.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"',
-                          '.include "/f/channel.sp"']
+    assert lines[1:6] == ['.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"',
+                          '.include "/f/channel.sp"', f'.include "{threshold.FIXTURE.resolve()}"']
     assert ("Xchannel in out hit vref vth ibias_csa ibias_fb ibias_disc ibias_dac trim0 trim1 trim2 trim3 "
             "vdd 0 channel") in lines
-    assert "Xload       hit 0 0 vdd_load vdd_load hit_b sky130_fd_sc_hd__inv_1" in lines
-    assert f"Ibias_csa   vdd ibias_csa   dc {threshold.IBIAS_CSA!r}" in lines
-    assert "Ibias_dac   vdd ibias_dac   dc 1.6e-08" in lines
-    assert "Csensor     in 0 5e-14" in lines
-    assert f".param vthoff={threshold.VTHOFF!r} ileak=1e-08" in lines
-    assert "Idet        in 0 PWL(0.000000000e+00 0 2.000000000e-06 0 2.001000000e-06 {ipeak} " \
+    assert ".param qpulse=1000 ileak=1e-08" in lines
+    assert "Idet in 0 PWL(0.000000000e+00 0 2.000000000e-06 0 2.001000000e-06 {ipeak} " \
            "2.005000000e-06 {ipeak} 2.006000000e-06 0)" in lines
     assert ".param ipeak={qpulse*1.602176634e-19/5e-9}" in lines
-    assert ".param vth_from={0.8+vthoff} vth_to={0.8+vthoff}" in lines
-    assert "Vthreshold  vth_source  0   PWL(0 {vth_from} 2e-06 {vth_from} 0.000402 {vth_to})" in lines
     assert ".save v(out) v(hit) v(vth)" in lines
+    assert not any(line.split()[0].lower() in ("vsupply", "vref", "ibias_csa", "csensor")
+                   for line in lines if line.split())
+
+
+def test_fixture_drives_the_code_and_the_ramp(tmp_path):
+    # The fixture's bits must give trim3 as the most significant bit, and its vth
+    # source must follow vth_from and vth_to.
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = tmp_path / "bits.sp"
+    deck.write_text(f"""* fixture bits
+.param vdd=1.8 ileak=0
+.include "{CASES / 'threshold_cells.sp'}"
+.include "{threshold.FIXTURE.resolve()}"
+.end
+""")
+    session = threshold.Ngspice(tmp_path, tmp_path / "bits.log")
+    try:
+        session.send(f"source {deck.name}")
+        names = ["v(trim0_drv)", "v(trim1_drv)", "v(trim2_drv)", "v(trim3_drv)"]
+        for code in (8, 5, 1, 14):
+            session.send(f"alterparam code={code}", "reset")
+            values = threshold.reply_values(session.send("op", "print " + " ".join(names), "destroy all"), names)
+            assert [round(values[name] / 1.8) for name in names] == [(code >> bit) & 1 for bit in range(4)]
+        session.send("alterparam vth_from=0.9", "alterparam vth_to=0.7", "reset")
+        ramp = threshold.reply_values(session.send(
+            f"tran 1u {threshold.RAMP_HOLD + threshold.RAMP_TIME:.10g}",
+            f"meas tran vth_start find v(vth_drv) at={threshold.RAMP_HOLD / 2:.10g}",
+            f"meas tran vth_end find v(vth_drv) at={threshold.RAMP_HOLD + threshold.RAMP_TIME:.10g}",
+            "print vth_start vth_end", "destroy all"), ["vth_start", "vth_end"])
+        assert ramp["vth_start"] == pytest.approx(0.9, abs=1e-6)
+        assert ramp["vth_end"] == pytest.approx(0.7, abs=1e-6)
+    finally:
+        session.close()
 
 
 def test_settings_from_environment(monkeypatch, capsys):
@@ -306,8 +348,36 @@ def test_main_on_standin(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv(name, str(value))
     assert threshold.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"trimmed_e", "untrimmed_e", "trim_code", "gain_uv_per_e", "pulse_excess_e"}
+    assert set(printed) == {"trimmed_e", "untrimmed_e", "trim_code", "gain_uv_per_e", "pulse_excess_e",
+                            "wrong_decisions"}
+    assert printed["wrong_decisions"] == "0"
     check_standin({name: float(value) for name, value in printed.items()})
+
+
+def test_decisions_on_standin_at_the_ends_of_the_range(tmp_path):
+    # About 97 e- a code: code 0 fires on both pulses and code 15 on neither.
+    settings = standin_settings(tmp_path)
+    spice = threshold.open_channel(settings)
+    try:
+        channel = threshold.Channel(spice, settings)
+        assert channel.rising_edges(8, 1200) == 1
+        assert channel.rising_edges(8, 800) == 0
+        assert channel.wrong_decisions(0) == 1
+        assert channel.wrong_decisions(15) == 1
+    finally:
+        spice.close()
+
+
+def test_run_needs_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    settings = standin_settings(tmp_path)
+    settings.cell_library = None
+    with pytest.raises(ValueError, match="PDK_ROOT is not set"):
+        threshold.run(settings)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    settings.cell_library = None
+    with pytest.raises(FileNotFoundError, match="nokit"):
+        threshold.run(settings)
 
 
 def test_main_fails_when_the_channel_never_fires(tmp_path, monkeypatch, capsys):
@@ -343,5 +413,5 @@ def test_fixture_parameters_fail_when_missing(tmp_path):
 
 def test_project_fixture_sets_every_bench_value():
     values = threshold.fixture_parameters(threshold.FIXTURE)
-    for name in ("ibias_csa", "ibias_fb", "ibias_disc", "ibias_dac", "vref", "vthoff"):
+    for name in ("ibias_csa", "ibias_fb", "ibias_disc", "ibias_dac", "vref", "vthoff", "vth_hold", "vth_ramp"):
         assert name in values
