@@ -261,11 +261,11 @@ rail(N_RING[0], N_RING[2], VDD_Y)
 
 # NMOS row: filter, cascode bias, load, mirror with its dummies
 strips("mf", 1.8, NROW, "n", 0.5, 20, 4, 0.8, "left", NEAR_TOP)     # Mf1..Mf4
-strips("m9", 5.9, NROW, "n", 0.5, 20, 3, 0.8, "left", NEAR_TOP)     # M9a..M9c
-strips("m6", 9.2, NROW, "n", 1.0, 20, 2, 1.3, "left", NEAR_TOP)     # M6a, M6b
-strips("m4a", 12.7, NROW, "n", 1.0, 20, 5, 1.3, "left", NEAR_TOP)   # M4a..M4e
-strips("m5", 19.75, NROW, "n", 1.0, 20, 1, 1.3, "left", NEAR_TOP)   # M5, in the middle of the load
-strips("m4f", 21.55, NROW, "n", 1.0, 20, 5, 1.3, "right", NEAR_TOP) # M4f..M4j
+strips("m9", 5.9, NROW, "n", 0.5, 20, 4, 0.8, "left", NEAR_TOP)     # M9a..M9d
+strips("m6", 10.0, NROW, "n", 0.5, 20, 2, 0.8, "left", NEAR_TOP)    # M6a, M6b
+strips("m4a", 12.45, NROW, "n", 0.5, 20, 5, 0.8, "left", NEAR_TOP)  # M4a..M4e
+strips("m5", 17.0, NROW, "n", 0.5, 20, 1, 0.8, "left", NEAR_TOP)    # M5, in the middle of the load
+strips("m4f", 18.35, NROW, "n", 0.5, 20, 5, 0.8, "right", NEAR_TOP) # M4f..M4j
 strips("dl", 28.9, NROW, "n", 0.5, 20, 1, 0.8, "left")              # dummy
 strips("mir", 29.95, NROW, "n", 0.5, 20, 25, 0.8, "right", NEAR_TOP)  # Mr1 Mt1 Mn Mt2 Mr2
 strips("dr", 50.5, NROW, "n", 0.5, 20, 1, 0.8, "right")             # dummy
@@ -305,7 +305,7 @@ box("npc", point("m8g")[0], NEAR_BOTTOM - 0.185, point("plg")[0], NEAR_BOTTOM + 
 # ------------------------------------------------------------------------------
 
 stack("mf", [0, 1, 2, 3], "t")
-stack("m9", [0, 1, 2], "t")
+stack("m9", [0, 1, 2, 3], "t")
 stack("m6", [0, 1], "t")
 for order in ([0, 1, 2, 3, 4], [9, 8, 7, 6, 5], [10, 11, 12, 13, 14], [15, 16, 17, 18, 19],
               [24, 23, 22, 21, 20]):
@@ -325,10 +325,11 @@ def to_rail(name, y):
 
 
 # vss
-for name in ["m9" + "2b", "m50b", "dl0b", "dr0b"] + [f"m4a{k}b" for k in range(5)] \
+for name in ["m50b", "dl0b", "dr0b"] + [f"m4a{k}b" for k in range(5)] \
         + [f"m4f{k}b" for k in range(5)] + [f"mir{k}b" for k in (4, 5, 14, 19, 20)]:
     to_rail(name, VSS_Y)
-wire("li", point("m61t"), (11.9, point("m61t")[1]), (11.9, VSS_Y))
+for name, x in (("m93t", 9.25), ("m61t", 11.7)):
+    wire("li", point(name), (x, point(name)[1]), (x, VSS_Y))
 for dummy, side in (("dl", -1), ("dr", 1)):
     rail_x = point(f"{dummy}g")[0]
     wire("li", point(f"{dummy}0t"), (rail_x, point(f"{dummy}0t")[1]), (rail_x, VSS_Y))
