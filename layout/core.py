@@ -259,40 +259,49 @@ rail(N_RING[0], N_RING[2], VDD_Y)
 # Placement
 # ------------------------------------------------------------------------------
 
-# NMOS row: filter, cascode bias, load, mirror with its dummies
-strips("mf", 1.8, NROW, "n", 0.5, 20, 4, 0.8, "left", NEAR_TOP)     # Mf1..Mf4
-strips("m9", 5.9, NROW, "n", 0.5, 20, 4, 0.8, "left", NEAR_TOP)     # M9a..M9d
-strips("m6", 10.0, NROW, "n", 0.5, 20, 2, 0.8, "left", NEAR_TOP)    # M6a, M6b
-strips("m4a", 12.45, NROW, "n", 0.5, 20, 5, 0.8, "left", NEAR_TOP)  # M4a..M4e
-strips("m5", 17.0, NROW, "n", 0.5, 20, 1, 0.8, "left", NEAR_TOP)    # M5, in the middle of the load
-strips("m4f", 18.35, NROW, "n", 0.5, 20, 5, 0.8, "right", NEAR_TOP) # M4f..M4j
-strips("dl", 28.9, NROW, "n", 0.5, 20, 1, 0.8, "left")              # dummy
-strips("mir", 29.95, NROW, "n", 0.5, 20, 25, 0.8, "right", NEAR_TOP)  # Mr1 Mt1 Mn Mt2 Mr2
-strips("dr", 50.5, NROW, "n", 0.5, 20, 1, 0.8, "right")             # dummy
+# NMOS row of 0.5 x 20 um segments: name, x, strips, gate contact side and height
+NMOS_ROW = [
+    ("mf",   1.80,  4, "left",  NEAR_TOP),     # Mf1..Mf4, gates on vdd
+    ("m9",   5.90,  4, "left",  NEAR_TOP),     # M9a..M9d
+    ("m6",  10.00,  2, "left",  NEAR_TOP),     # M6a, M6b
+    ("m4a", 12.45,  5, "left",  NEAR_TOP),     # M4a..M4e
+    ("m5",  17.00,  1, "left",  NEAR_TOP),     # M5, in the middle of the load
+    ("m4f", 18.35,  5, "right", NEAR_TOP),     # M4f..M4j
+    ("dl",  28.90,  1, "left",  None),         # dummy
+    ("mir", 29.95, 25, "right", NEAR_TOP),     # Mr1 Mt1 Mn Mt2 Mr2, five strips each
+    ("dr",  50.50,  1, "right", None),         # dummy
+]
 
-# PMOS row: cascode bias, copies of I_fb/2 and the clamp source, degeneration
-strips("m8", 9.45, PROW, "p", 0.5, 20, 2, 0.8, "right", NEAR_BOTTOM)   # M8, M7
-strips("pl", 12.0, PROW, "p", 0.5, 20, 15, 0.8, "left", NEAR_BOTTOM)   # Mk2 Mp Md
-strips("mg", 24.6, PROW, "p", 0.5, 20, 10, 0.8, "left", NEAR_BOTTOM)   # Mg9..Mg0
+# PMOS row of 0.5 x 20 um segments
+PMOS_ROW = [
+    ("m8",   9.45,  2, "right", NEAR_BOTTOM),  # M8, M7
+    ("pl",  12.00, 15, "left",  NEAR_BOTTOM),  # Mk2 Mp Md, five strips each
+    ("mg",  24.60, 10, "left",  NEAR_BOTTOM),  # Mg9..Mg0, gates on vss
+]
 
-# pair in ABBA between its dummies, clamp and cascode
-fingers("pdl", 35.15, PAIR, "n", 0.5, 1, "t")
-fingers("pr", 37.05, PAIR, "n", 0.5, 1, "bttb", {"b": 44.75, "t": 39.15}, {"b": 0.43})
-fingers("pdr", 42.85, PAIR, "n", 0.5, 1, "t")
-fingers("m3", 46.0, 26.6, "n", 4, 0.5, "b")
-fingers("k1", 48.1, 28.5, "n", 0.42, 1, "t")
-fingers("k3", 49.9, 26.6, "n", 0.42, 1, "t")
+# short devices: name, x, y, type, W, L, bar side of each finger, bar contacts, bar drops
+SHORT = [
+    ("pdl", 35.15, PAIR,  "n", 0.5,  1,    "t",    None,                     None),         # dummy
+    ("pr",  37.05, PAIR,  "n", 0.5,  1,    "bttb", {"b": 44.75, "t": 39.15}, {"b": 0.43}),  # Ma Mb Mb Ma
+    ("pdr", 42.85, PAIR,  "n", 0.5,  1,    "t",    None,                     None),         # dummy
+    ("m3",  46.00, 26.6,  "n", 4,    0.5,  "b",    None,                     None),
+    ("k1",  48.10, 28.5,  "n", 0.42, 1,    "t",    None,                     None),         # Mk1
+    ("k3",  49.90, 26.6,  "n", 0.42, 1,    "t",    None,                     None),         # Mk3
+    ("mc",  36.20, 33.6,  "p", 2,    2,    "b",    None,                     None),
+    ("m1",  39.10, 33.6,  "p", 3,    0.25, "bbbb", {"b": 39.8},              None),         # four fingers of W = 3
+    ("m2",  42.00, 33.6,  "p", 4,    0.5,  "t",    None,                     None),
+    ("cf",  52.71, 1.3,   "n", 10,   10,   "t",    {"t": 53.5},              None),
+    ("cx2", 52.71, 12.4,  "n", 20,   12,   "t",    {"t": 53.5},              None),         # C_X
+    ("cx1", 52.71, 33.17, "n", 20,   12,   "b",    {"b": 53.5},              None),         # C_X
+]
 
-# input device, compensation source and PMOS cascode
-fingers("mc", 36.2, 33.6, "p", 2, 2, "b")
-fingers("m1", 39.1, 33.6, "p", 3, 0.25, "bbbb", {"b": 39.8})
-fingers("m2", 42.0, 33.6, "p", 4, 0.5, "t")
+for name, x, count, contact, gate_y in NMOS_ROW:
+    strips(name, x, NROW, "n", 0.5, 20, count, 0.8, contact, gate_y)
+for name, x, count, contact, gate_y in PMOS_ROW:
+    strips(name, x, PROW, "p", 0.5, 20, count, 0.8, contact, gate_y)
+for name, x, y, kind, w, length, gates, contact, drop in SHORT:
+    fingers(name, x, y, kind, w, length, gates, contact, drop)
 top_plate = mim(*MIM)
-
-# side column: C_X over the load-filter capacitor
-fingers("cf", 52.71, 1.3, "n", 10, 10, "t", {"t": 53.5})
-fingers("cx2", 52.71, 12.4, "n", 20, 12, "t", {"t": 53.5})
-fingers("cx1", 52.71, 33.17, "n", 20, 12, "b", {"b": 53.5})
 
 # one implant over each row of neighbours closer than the implant spacing
 box("nsdm", 28.775, NROW - 0.125, 51.125, NROW + 20.745)
