@@ -305,11 +305,13 @@ def vector_names(geometries) -> list[str]:
 
 
 def model_library() -> Path:
-    """SKY130 combined model library under $PDK_ROOT (default /opt/pdk)."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    library = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    """SKY130 combined model library under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT", "").strip()
+    if not root:
+        raise GmidError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
-        raise GmidError(f"SKY130 model library not found at {library} (check PDK_ROOT)")
+        raise GmidError(f"PDK_ROOT={root} holds no SKY130 kit: {library} is missing")
     return library
 
 

@@ -156,7 +156,24 @@ def test_missing_sweep_file_fails(tmp_path):
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(gmid.GmidError, match="model library not found"):
+    with pytest.raises(gmid.GmidError, match="holds no SKY130 kit"):
+        gmid.model_library()
+
+
+def test_kit_without_models_fails(tmp_path, monkeypatch):
+    (tmp_path / "nokit" / "sky130A" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(gmid.GmidError, match="holds no SKY130 kit"):
+        gmid.model_library()
+
+
+@pytest.mark.parametrize("value", [None, "", "  "])
+def test_unset_kit_root_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(gmid.GmidError, match="PDK_ROOT is not set"):
         gmid.model_library()
 
 
