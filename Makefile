@@ -11,7 +11,7 @@ export PATH         := $(CURDIR)/.venv/bin:$(PATH)
 
 include $(wildcard mk/*.mk)
 
-.PHONY: setup test unit signoff channel schedule pending
+.PHONY: setup build test unit signoff channel schedule pending
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -25,6 +25,14 @@ setup: .venv/installed
 	touch $@
 
 # ----------------------------------------------------------------------------
+# Built views
+# ----------------------------------------------------------------------------
+
+# Views that the sign-off reads and the repository does not hold are made
+# here. A fragment that adds one lists it as a prerequisite (build: layout).
+build: setup
+
+# ----------------------------------------------------------------------------
 # Generated benches
 # ----------------------------------------------------------------------------
 
@@ -35,7 +43,7 @@ schedule: setup
 # Main job: the whole channel at typical
 # ----------------------------------------------------------------------------
 
-channel: setup
+channel: build
 	$(SIGNOFF) sim signoff/catchpulse.toml channel --corner tt
 	$(SIGNOFF) sim signoff/catchpulse.toml pulse --corner tt
 
@@ -52,7 +60,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-signoff: setup pending
+signoff: build pending
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
