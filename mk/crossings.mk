@@ -16,6 +16,6 @@ crossings: build
 	$(CROSSINGS_RUN) 2>&1 | tee build/crossings/run.log; \
 	status=$${PIPESTATUS[0]}; \
 	$(PYTHON) -m catchpulse.crossings report --revision "$$revision" \
-	  --command "make crossings ($(CROSSINGS_RUN))"; \
+	  --command "make crossings" --run "$(CROSSINGS_RUN)"; \
 	report=$$?; \
 	[ $$status -eq 0 ] && [ $$report -eq 0 ]
