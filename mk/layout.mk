@@ -13,4 +13,4 @@ layout: setup
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/core.gds doc/core_layout.png
 
-signoff: layout
+build: layout
