@@ -337,6 +337,14 @@ def phase_margin(frequency, loop_gain):
     return min(margin for _, margin in crossings)
 
 
+def worst_crossing(frequency, loop_gain):
+    """(frequency, phase margin) of the unity-gain crossing with the smallest margin."""
+    crossings = unity_gain_crossings(frequency, loop_gain)
+    if not crossings:
+        raise ValueError(f"|T| never crosses 1 between {frequency[0]:.3g} Hz and {frequency[-1]:.3g} Hz")
+    return min(crossings, key=lambda crossing: crossing[1])
+
+
 def damping_to_phase_margin(zeta):
     """Phase margin in degrees of the second-order loop with this damping."""
     if not zeta > 0:
@@ -406,3 +414,312 @@ def count_wrong_decisions(time, hit, vdd, pulses, threshold_e):
         expected = 1 if charge_e > threshold_e else 0
         wrong += count != expected
     return wrong
+
+
+# ------------------------------------------------------------------------------
+# Closed-loop response
+# ------------------------------------------------------------------------------
+
+POLE_FIT_ORDERS = range(2, 21, 2)
+POLE_FIT_TARGET = 1e-3
+POLE_FIT_PASSES = 30
+POLE_FIT_TOLERANCE = 1e-2
+DOUBLET_SHARE = 0.1
+TOP_DECADE_SPREAD = 0.02
+PLATEAU_PHASE_LIMIT = 10.0
+PLATEAU_MARGIN = 3.0
+
+
+def _response(frequency, response, what):
+    frequency = np.asarray(frequency, float)
+    response = np.asarray(response, complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 8:
+        raise ValueError(f"{what} needs at least 8 points and one value a frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError(f"{what} holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"the frequencies of {what} are not positive and increasing")
+    if np.any(response == 0):
+        raise ValueError(f"{what} is zero at some frequency")
+    return frequency, response
+
+
+def _partial_fractions(s, poles):
+    """Real basis of a pole set: a column for a real pole, two for a pair (upper pole given)."""
+    columns = []
+    for pole in poles:
+        if pole.imag == 0:
+            columns.append(1 / (s - pole))
+        else:
+            columns.append(1 / (s - pole) + 1 / (s - pole.conjugate()))
+            columns.append(1j / (s - pole) - 1j / (s - pole.conjugate()))
+    return np.array(columns).T
+
+
+def _solve(matrix, target):
+    stacked = np.vstack([matrix.real, matrix.imag])
+    scale = np.linalg.norm(stacked, axis=0)
+    scale[scale == 0] = 1
+    solution, *_ = np.linalg.lstsq(stacked / scale, np.concatenate([target.real, target.imag]), rcond=None)
+    return solution / scale
+
+
+def _relocated(poles, weights):
+    """Zeros of 1 + sum weight / (s - pole), the poles of the next pass."""
+    size = sum(1 if pole.imag == 0 else 2 for pole in poles)
+    state, drive = np.zeros((size, size)), np.zeros(size)
+    index = 0
+    for pole in poles:
+        if pole.imag == 0:
+            state[index, index] = pole.real
+            drive[index] = 1
+            index += 1
+        else:
+            state[index:index + 2, index:index + 2] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+            drive[index] = 2
+            index += 2
+    roots = np.linalg.eigvals(state - np.outer(drive, weights))
+
+    # Unstable roots are mirrored, as the method prescribes.
+    roots = np.where(roots.real > 0, -roots.conjugate(), roots)
+    relocated = []
+    for root in sorted(roots, key=abs):
+        if abs(root.imag) <= 1e-9 * abs(root):
+            relocated.append(complex(root.real, 0))
+        elif root.imag > 0:
+            relocated.append(complex(root))
+    return relocated
+
+
+def fit_poles(frequency, response, order, passes=POLE_FIT_PASSES):
+    """Rational fit by vector fitting (B. Gustavsen and A. Semlyen, "Rational
+    approximation of frequency domain responses by vector fitting", IEEE
+    Transactions on Power Delivery, 1999).
+
+    The response is fitted as d + sum r_k / (s - p_k), weighted by 1/|H| so
+    that every decade counts alike. The starting poles are real and spread
+    evenly in log frequency. Returns the poles and residues in rad/s, both
+    of every pair, the constant d and the worst relative error of the fit.
+    """
+    frequency, response = _response(frequency, response, "the response")
+    if order < 1 or 2 * order + 1 > 2 * frequency.size:
+        raise ValueError(f"a fit of {order} poles needs more than {order + 1} frequencies")
+    s = 2j * math.pi * frequency
+    weight = 1 / np.abs(response)
+    poles = list(-2 * math.pi * np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), order) + 0j)
+
+    for _ in range(passes):
+        basis = _partial_fractions(s, poles)
+        matrix = np.hstack([basis, np.ones((s.size, 1)), -response[:, None] * basis]) * weight[:, None]
+        solution = _solve(matrix, response * weight)
+        poles = _relocated(poles, solution[basis.shape[1] + 1:])
+
+    basis = _partial_fractions(s, poles)
+    solution = _solve(np.hstack([basis, np.ones((s.size, 1))]) * weight[:, None], response * weight)
+    full_poles, residues, index = [], [], 0
+    for pole in poles:
+        if pole.imag == 0:
+            full_poles.append(pole)
+            residues.append(complex(solution[index]))
+            index += 1
+        else:
+            residue = complex(solution[index], solution[index + 1])
+            full_poles += [pole, pole.conjugate()]
+            residues += [residue, residue.conjugate()]
+            index += 2
+    full_poles, residues, constant = np.array(full_poles), np.array(residues), float(solution[index])
+
+    fitted = rational_response(frequency, full_poles, residues, constant)
+    error = float(np.max(np.abs(fitted / response - 1)))
+    return full_poles, residues, constant, error
+
+
+def rational_response(frequency, poles, residues, constant):
+    s = 2j * math.pi * np.asarray(frequency, float)
+    return constant + np.sum(residues[None, :] / (s[:, None] - poles[None, :]), axis=1)
+
+
+def _refit_error(s, response, weight, poles):
+    """Worst relative error of the best residues for these poles (pairs given by the upper pole)."""
+    basis = np.hstack([_partial_fractions(s, poles), np.ones((s.size, 1))]) if poles else np.ones((s.size, 1))
+    solution = _solve(basis * weight[:, None], response * weight)
+    return float(np.max(np.abs(basis @ solution / response - 1)))
+
+
+def closed_loop_poles(frequency, response, orders=POLE_FIT_ORDERS, target=POLE_FIT_TARGET,
+                      tolerance=POLE_FIT_TOLERANCE, doublet_share=DOUBLET_SHARE):
+    """The poles that shape a closed-loop response, as (natural frequency in Hz, damping), lowest first.
+
+    A real pole has damping 1 and a pair is listed once. The fit takes the
+    fewest poles of `orders` that follow the response within target, because
+    spare poles gather round the true ones, and it must follow within
+    tolerance at every point. Then, one at a time, the pole without which a
+    refit of the residues follows the response best is left out, as long as
+    that refit stays within doublet_share. Such a pole sits on a zero (a
+    doublet) or only helps a neighbour. Poles outside the sweep may stay in
+    the model but are not listed.
+    """
+    frequency, response = _response(frequency, response, "the response")
+    for order in orders:
+        poles, _, _, error = fit_poles(frequency, response, order)
+        if error <= target:
+            break
+    if not error <= tolerance:
+        raise ValueError(f"the pole fit misses the response by {error:.3g} of its magnitude, "
+                         f"more than {tolerance:g}")
+    if np.any(poles.real >= 0):
+        raise ValueError("the pole fit has a pole in the right half-plane")
+
+    s = 2j * math.pi * frequency
+    weight = 1 / np.abs(response)
+    kept = sorted((pole for pole in poles if pole.imag >= 0), key=abs)
+    while kept:
+        errors = [_refit_error(s, response, weight, kept[:index] + kept[index + 1:]) for index in range(len(kept))]
+        index = int(np.argmin(errors))
+        if errors[index] >= doublet_share:
+            break
+        del kept[index]
+
+    found = [(abs(pole) / (2 * math.pi), -pole.real / abs(pole)) for pole in kept
+             if frequency[0] <= abs(pole) / (2 * math.pi) <= frequency[-1]]
+    if not found:
+        raise ValueError("the pole fit finds no pole that shapes the response")
+    return sorted(found)
+
+
+def pair_damping(poles, index):
+    """Damping of the closed-loop pair that starts at poles[index].
+
+    A complex pole is a pair of its own. A real pole pairs with the next pole
+    up, as the closed-loop roots a and b of the two-pole loop
+    T = wu / (s (1 + s/p)), whose damping (a + b) / (2 sqrt(a b)) exceeds 1
+    when the loop is overdamped.
+    """
+    if not 0 <= index < len(poles):
+        raise ValueError(f"there is no closed-loop pole {index + 1} of {len(poles)}")
+    frequency, damping = poles[index]
+    if damping < 1:
+        return damping
+    if index + 1 >= len(poles):
+        raise ValueError(f"the real pole at {frequency:.4g} Hz has no pole above it to pair with")
+    partner = poles[index + 1][0]
+    return (frequency + partner) / (2 * math.sqrt(frequency * partner))
+
+
+def return_ratio(closed, dead):
+    """Return ratio T from a driving-point response, closed = dead / (1 + T) (Blackman)."""
+    closed = np.asarray(closed, complex)
+    return dead / closed - 1
+
+
+def top_capacitance(frequency, impedance, spread=TOP_DECADE_SPREAD):
+    """Capacitance of a driving-point impedance at the top of the sweep, where every loop has died.
+
+    It must be positive and vary by less than `spread` over the top decade.
+    """
+    frequency, impedance = _response(frequency, impedance, "the impedance")
+    if frequency[-1] < 10 * frequency[0]:
+        raise ValueError("the impedance sweep spans less than a decade")
+    capacitance = (1 / impedance / (2j * math.pi * frequency)).real
+    top = capacitance[frequency >= frequency[-1] / 10]
+    if not np.all(top > 0):
+        raise ValueError("the impedance is not capacitive at the top of the sweep")
+    if np.ptp(top) > spread * top[-1]:
+        raise ValueError(f"the capacitance varies by {np.ptp(top) / top[-1]:.3g} over the top decade, "
+                         f"more than {spread:g}")
+    return float(top[-1])
+
+
+def plateau_frequency(frequency, response):
+    """Frequency where the response crosses the real axis at its largest, on log frequency.
+
+    Between a slow loop and a fast one the first has died and the second
+    still holds the response flat, so the response is real there.
+    """
+    frequency, response = _response(frequency, response, "the response")
+    imaginary = response.imag
+    found = []
+    for index in np.flatnonzero(imaginary[:-1] * imaginary[1:] < 0):
+        share = imaginary[index] / (imaginary[index] - imaginary[index + 1])
+        at = math.log(frequency[index]) + share * (math.log(frequency[index + 1]) - math.log(frequency[index]))
+        size = abs(response[index]) + share * (abs(response[index + 1]) - abs(response[index]))
+        found.append((size, math.exp(at)))
+    if not found:
+        raise ValueError("the response never crosses the real axis, so it has no plateau")
+    return max(found)[1]
+
+
+def plateau_return_ratio(frequency, response, plateau_hz, limit=PLATEAU_PHASE_LIMIT):
+    """Return ratio of the slowest loop from a response that is flat above it.
+
+    At plateau_hz the slow loop has died and the faster loop still holds the
+    response flat and real, so that value is the dead response. Returns the
+    frequencies below the plateau and T there.
+    """
+    frequency, response = _response(frequency, response, "the response")
+    if not frequency[0] < plateau_hz < frequency[-1]:
+        raise ValueError(f"the plateau at {plateau_hz:.4g} Hz lies outside the sweep")
+    log_frequency = np.log(frequency)
+    at = complex(np.interp(math.log(plateau_hz), log_frequency, response.real),
+                 np.interp(math.log(plateau_hz), log_frequency, response.imag))
+    tilt = math.degrees(math.atan2(abs(at.imag), abs(at.real)))
+    if tilt > limit:
+        raise ValueError(f"the response at the plateau ({plateau_hz:.4g} Hz) is {tilt:.3g} degrees "
+                         f"off the real axis, more than {limit:g}: the loops are not separated")
+    below = frequency < plateau_hz
+    dead = math.copysign(abs(at), at.real)
+    return frequency[below], return_ratio(response[below], dead)
+
+
+# ------------------------------------------------------------------------------
+# Headroom
+# ------------------------------------------------------------------------------
+
+SATURATION_SHORTFALL = 0.02
+CONDUCTING_SHARE = 0.01
+
+
+def saturation_voltage(drain_voltage, current, shortfall=SATURATION_SHORTFALL):
+    """Drain voltage V at which a ramped device's current falls `shortfall` below saturation.
+
+    Saturation at V is the straight line through the currents at 2V and 3V,
+    extended back to V, which is 2 I(2V) - I(3V). The line follows the
+    device's own output conductance just above the knee, so a short device
+    with DIBL is not judged against its slope at full supply, and a stack of
+    segments, which has no single vdsat, is judged like one device. In weak
+    inversion this gives about U_T ln(1/shortfall), and under the square law
+    (1 - sqrt(shortfall)) V_ov. Near 0 V the device is a resistor and meets
+    its own line, so the highest voltage that still falls short is returned.
+    The ramp must start at 0 V, and points under CONDUCTING_SHARE of the final
+    current are not judged.
+    """
+    voltage = np.asarray(drain_voltage, float)
+    current = np.asarray(current, float)
+    if voltage.ndim != 1 or voltage.shape != current.shape or voltage.size < 10:
+        raise ValueError("the ramp needs at least 10 points and one current a voltage")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise ValueError("the ramp holds a value that is not finite")
+    if np.any(np.diff(voltage) <= 0):
+        raise ValueError("the ramped drain voltage does not increase")
+    if abs(voltage[0]) > 1e-3 * voltage[-1]:
+        raise ValueError(f"the ramp starts at {voltage[0]:.4g} V, not at 0 V")
+
+    if not current[-1] > 0:
+        raise ValueError("the current at the end of the ramp is not positive: the ramp drives the device backwards")
+    conducting = current >= CONDUCTING_SHARE * current[-1]
+    candidates = voltage[(voltage > 0) & (3 * voltage <= voltage[-1]) & conducting]
+    if candidates.size < 2:
+        raise ValueError("the ramp has too few conducting points below a third of its end")
+    saturated = 2 * np.interp(2 * candidates, voltage, current) - np.interp(3 * candidates, voltage, current)
+    if not np.all(saturated > 0):
+        raise ValueError("the current falls where the drain voltage rises")
+    short = 1 - np.interp(candidates, voltage, current) / saturated
+    above = np.flatnonzero(short >= shortfall)
+    if above.size == 0:
+        raise ValueError(f"the current never falls {shortfall:g} below its saturated line, "
+                         "so the device does not saturate")
+    last = above[-1]
+    if last == short.size - 1:
+        raise ValueError(f"the device does not saturate below a third of the ramp ({candidates[-1]:.4g} V)")
+    share = (short[last] - shortfall) / (short[last] - short[last + 1])
+    return float(candidates[last] + share * (candidates[last + 1] - candidates[last]))

@@ -26,6 +26,10 @@ STARTUP_STOP = 6e-3
 STARTUP_TOLERANCE = 5e-3
 OPERATING_POINT_LIMIT = 10e-3
 
+HEADROOM_NODES = ["vdd", "in", "comp", "x", "tail"]
+HEADROOM_COLUMNS = ["time", "comp_sd", "comp_current", "pair_ds", "pair_current"]
+HEADROOM_RAMP = 100e-3
+TRANSIMPEDANCE_COLUMNS = ["frequency", "v(out)", "v(in)"]
 TIAN_COLUMNS = ["frequency", "vleft1", "vright1", "iprobe1", "vleft2", "vright2", "iprobe2"]
 LOOPS = ("amplifier", "discharge", "leakage")
 
@@ -192,7 +196,7 @@ def startup(folder):
     return {"settle_us": settle * 1e6, "out_op_mv_from_vref": offset * 1e3}
 
 
-def stability(folder):
+def stability_tian(folder):
     figures = {}
     for loop in LOOPS:
         path = folder / f"tian_{loop}.txt"
@@ -210,12 +214,91 @@ def stability(folder):
     return figures
 
 
+def stability(folder):
+    path = folder / "transimpedance.txt"
+    data = measure.read_wrdata(path, TRANSIMPEDANCE_COLUMNS)
+    real = [name for name in TRANSIMPEDANCE_COLUMNS[1:] if not np.iscomplexobj(data[name])]
+    if real:
+        raise ValueError(f"{path}: {', '.join(real)} should be complex AC vectors")
+    frequency, output, source = data["frequency"], data["v(out)"], data["v(in)"]
+
+    # amplifier loop, from the input impedance against its capacitance alone
+    capacitance = measure.top_capacitance(frequency, source)
+    loop = measure.return_ratio(source, 1 / (2j * math.pi * frequency * capacitance))
+    amplifier_hz, amplifier_pm = measure.worst_crossing(frequency, loop)
+
+    # leakage loop, from the output against its plateau below the discharge loop
+    plateau = measure.plateau_frequency(frequency, output)
+    below, loop = measure.plateau_return_ratio(frequency, output, plateau)
+    if np.interp(math.log(plateau), np.log(frequency), output.real) > 0:
+        raise ValueError(f"{path}: the output is positive at its plateau, so the injection or a probe is reversed")
+    leakage_hz, leakage_pm = measure.worst_crossing(below, loop)
+
+    # discharge loop, from the damping of the first closed-loop pair above the plateau
+    poles = measure.closed_loop_poles(frequency, output)
+    above = [index for index, (pole, _) in enumerate(poles) if pole > plateau]
+    if not above:
+        raise ValueError(f"{path}: no closed-loop pole above the plateau at {plateau:.4g} Hz")
+    discharge_pole = poles[above[0]][0]
+    damping = measure.pair_damping(poles, above[0])
+    margin = measure.PLATEAU_MARGIN
+    if not (margin * leakage_hz <= plateau and margin * plateau <= discharge_pole):
+        raise ValueError(f"{path}: the plateau at {plateau:.4g} Hz is not {margin:g} times clear of the "
+                         f"leakage crossing at {leakage_hz:.4g} Hz and the discharge pole at "
+                         f"{discharge_pole:.4g} Hz, so the loops are not separated")
+
+    return {
+        "amplifier_pm_deg": amplifier_pm,
+        "amplifier_unity_gain_hz": amplifier_hz,
+        "input_capacitance_ff": capacitance * 1e15,
+        "discharge_pm_deg": measure.damping_to_phase_margin(damping),
+        "discharge_damping": damping,
+        "discharge_pole_hz": discharge_pole,
+        "leakage_pm_deg": leakage_pm,
+        "leakage_unity_gain_hz": leakage_hz,
+        "plateau_hz": plateau,
+    }
+
+
+def headroom(folder):
+    point = read_named_values(folder / "op.txt", HEADROOM_NODES)
+    for name in HEADROOM_NODES[1:]:
+        if not 0 < point[name] < point["vdd"]:
+            raise ValueError(f"{folder / 'op.txt'}: {name} = {point[name]:.6g} V lies outside the supply "
+                             f"of {point['vdd']:.6g} V")
+    ramps = read_record(folder / "sweeps.txt", HEADROOM_COLUMNS, HEADROOM_RAMP)
+
+    # compensation source from vdd to in
+    source_vsd = point["vdd"] - point["in"]
+    source_vdsat = measure.saturation_voltage(ramps["comp_sd"], ramps["comp_current"])
+    source_current = np.interp(source_vsd, ramps["comp_sd"], ramps["comp_current"])
+
+    # pair device from x to tail
+    pair_vds = point["x"] - point["tail"]
+    pair_vdsat = measure.saturation_voltage(ramps["pair_ds"], ramps["pair_current"])
+    pair_current = np.interp(pair_vds, ramps["pair_ds"], ramps["pair_current"])
+
+    return {
+        "comp_headroom_v": source_vsd - source_vdsat,
+        "comp_vsd_v": source_vsd,
+        "comp_vdsat_v": source_vdsat,
+        "comp_vsg_v": point["vdd"] - point["comp"],
+        "comp_current_na": float(source_current) * 1e9,
+        "pair_headroom_v": pair_vds - pair_vdsat,
+        "pair_vds_v": pair_vds,
+        "pair_vdsat_v": pair_vdsat,
+        "pair_current_na": float(pair_current) * 1e9,
+    }
+
+
 BENCHES = {
     "pulse": pulse,
     "noise": noise,
     "channel": channel,
     "startup": startup,
     "stability": stability,
+    "stability_tian": stability_tian,
+    "headroom": headroom,
 }
 
 

@@ -264,7 +264,7 @@ def test_named_values_case():
 
 
 # ------------------------------------------------------------------------------
-# stability
+# double-injection stability
 # ------------------------------------------------------------------------------
 
 
@@ -304,9 +304,9 @@ def stability_files(folder, settings=LOOP_SETTINGS, real=()):
         write_wrdata(folder / f"tian_{loop}.txt", columns)
 
 
-def test_stability_figures(tmp_path, monkeypatch, capsys):
+def test_stability_tian_figures(tmp_path, monkeypatch, capsys):
     stability_files(tmp_path)
-    code, figures, error = run_post("stability", tmp_path, monkeypatch, capsys)
+    code, figures, error = run_post("stability_tian", tmp_path, monkeypatch, capsys)
     assert code == 0, error
     for loop, settings in LOOP_SETTINGS.items():
         crossing, margin = two_pole_margin(*settings)
@@ -315,21 +315,21 @@ def test_stability_figures(tmp_path, monkeypatch, capsys):
     assert len(figures) == 6
 
 
-def test_stability_real_columns_fail(tmp_path, monkeypatch, capsys):
+def test_stability_tian_real_columns_fail(tmp_path, monkeypatch, capsys):
     stability_files(tmp_path, real=("iprobe2",))
-    code, _, error = run_post("stability", tmp_path, monkeypatch, capsys)
+    code, _, error = run_post("stability_tian", tmp_path, monkeypatch, capsys)
     assert code == 1 and "iprobe2" in error
 
 
-def test_stability_without_crossing_fails(tmp_path, monkeypatch, capsys):
+def test_stability_tian_without_crossing_fails(tmp_path, monkeypatch, capsys):
     stability_files(tmp_path, settings=dict(LOOP_SETTINGS, leakage=(0.5, 10.0, 4e3)))
-    code, _, error = run_post("stability", tmp_path, monkeypatch, capsys)
+    code, _, error = run_post("stability_tian", tmp_path, monkeypatch, capsys)
     assert code == 1 and "tian_leakage.txt" in error
 
 
-def test_stability_missing_loop_fails(tmp_path, monkeypatch, capsys):
+def test_stability_tian_missing_loop_fails(tmp_path, monkeypatch, capsys):
     stability_files(tmp_path, settings={"amplifier": LOOP_SETTINGS["amplifier"]})
-    code, _, error = run_post("stability", tmp_path, monkeypatch, capsys)
+    code, _, error = run_post("stability_tian", tmp_path, monkeypatch, capsys)
     assert code == 1 and "tian_discharge.txt" in error
 
 
