@@ -233,6 +233,55 @@ cascode-bias stack raises ``vcn`` to 1.05 V and the load node to 0.34 V at
 typical, which restores the gain (39.7 uV/e- at ss_hot, pulse bench with
 ``signoff sim`` on revision 5b57f37).
 
+1.18 Damping alone misreads the amplifier and leakage loops
+-----------------------------------------------------------
+
+Once the core is drawn, only its flat extracted subcircuit is in a bench's
+netlist, so the loops can no longer be cut between ``csa`` and
+``feedback``. The stability bench now injects an AC current at ``in`` of
+the intact channel. The damping of the closed-loop pole pair was tried for
+every loop first, and gave about 89 degrees for the amplifier loop at
+ff_cold against 80.6 degrees by double injection, and can never exceed
+90 degrees for the leakage loop, whose double-injection margin is 90 to
+92 degrees. Damping is therefore kept for the discharge loop only. The
+amplifier margin is taken from the return ratio of the input device, from
+the input impedance against the input capacitance at 10 GHz, and the
+leakage margin from the return ratio of ``v(out)`` against its plateau
+between the two loops. ``make stability-compare`` runs both benches on the
+schematic at tt and ff_cold. On revision 28a7715 the new figures lay 0.9 to
+2.2 degrees above double injection for the amplifier and discharge loops
+and within 0.6 degrees for the leakage loop.
+
+1.19 Saturation voltage of a stack
+----------------------------------
+
+The headroom rows need the saturation voltage of the compensation source,
+a short device under ten triode segments, and of the pair device Ma. BSIM's
+``vdsat`` reads 46 mV in weak inversion, and a line fitted to the output
+characteristic at full supply put Ma at 0.24 V because of DIBL. The
+headroom bench ramps the drain of a replica of each in a transient and
+takes the voltage at which the current falls 2 % below the line through its
+currents at 2 and 3 times that voltage, which gives about 3.9 U_T in weak
+inversion. A DC sweep was avoided for the reason of entry 1.13. The tail
+node lies inside the feedback block, so the bench rebuilds it with a
+replica pair and tail, which matched the schematic's tail to 0.02 uV.
+
+1.20 Core layout
+----------------
+
+The core measures 66.2 x 58.0 um. The pair is drawn as two 0.5 um fingers a
+side in an ABBA row, the input device as four fingers of 3 um, and both
+MOS capacitors of C_X share one gate bar. LVS merges each group as parallel
+devices, so the schematic keeps one device each. The met4 strap from the
+top plate of C_F must cross the 0.14 um margin of the bottom plate, so one
+extracted capacitance between ``in`` and ``out`` remains beside the MIM
+device. ``make budget`` on revision 7aa672b gave 0.19 fF between ``in``
+and ``out`` outside the MIM device (budget 0.3 fF), 2.68 fF from ``in`` to
+other nets (5 fF), 5.82 fF on ``out`` (10 fF) and 1.68 fF on the tail node
+``xfeedback_tail`` (3 fF). Without the estimated wire loads of the
+schematic the gain at tt rose from 49.7 to 52.1 uV/e- (core_gain, signoff
+run of the core's configuration on revision 7aa672b).
+
 2. Cases checked and found not to hold
 ======================================
 

@@ -63,14 +63,16 @@ the bench or test that covers it.
      - Long stacked device. With the kit's PMOS slope factor of about 2.2
        the planned inversion coefficient does not give the planned noise
        (see the design notes).
-     - ``enc`` row at every corner. The operating-point report of the
-       V_SD margin at ``ff_hot`` is not built yet.
+     - ``enc`` row at every corner, and the headroom bench, whose rows hold
+       the compensation source and the pair device Ma at least 0.1 V
+       above saturation at every corner.
    * - R6
      - The offset budget ignores the kit's mismatch geometry factor, and
        the trim range shrinks with U_T at -20 C.
      - moderate
      - Budget with the geometry factor, 100 um mirrors in the
-       transconductor, trim unit of 16 nA.
+       transconductor, trim unit chosen against the measured spread
+       (13 nA).
      - ``threshold_dispersion`` rows over 30 samples.
    * - R7
      - A pair sized for offset cannot meet a tail-node rule of C_F/2.

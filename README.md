@@ -40,10 +40,10 @@ ports, in this order.
 | hit | output | high while the pulse exceeds the threshold |
 | vref | analog | baseline reference, 0.8 V |
 | vth | analog | global threshold, `vth - vref` sets the charge threshold |
-| ibias_csa | current in | 340 nA, amplifier bias |
+| ibias_csa | current in | 320 nA, amplifier bias |
 | ibias_fb | current in | 4 nA, transconductor tail |
 | ibias_disc | current in | 120 nA, discriminator bias |
-| ibias_dac | current in | 16 nA, trim DAC unit |
+| ibias_dac | current in | 13 nA, trim DAC unit |
 | trim0 to trim3 | input | trim code, trim3 the most significant bit |
 | vdd, vss | supply | 1.7 V to 1.9 V, ground |
 
@@ -87,24 +87,35 @@ core's layout, the model and their planted faults) stand in
 ## Running it
 
 Two commands set up and run everything on a fresh machine, from the
-repository root. The first runs the main job, the whole channel at typical,
-and prints its figures. The second runs the unit tests and then the full
-sign-off on every configuration in `signoff/`.
+repository root. Each creates the Python environment and draws the core
+when they are missing.
 
-    bash .ci/run          # installs what is missing, then runs make test
-    make channel          # whole channel at typical: hit decisions and pulse figures
-    make test             # unit tests, then signoff run on each configuration
+    make channel          # main job: the whole channel at typical, hit decisions and pulse figures
+    make test             # unit tests, then signoff run on each configuration in signoff/
 
-`make setup` creates the Python environment in `.venv` from
-`requirements.txt`. `make gmid` regenerates the gm/ID tables in `gmid/` from
-ngspice sweeps, and `make schedule` regenerates the detector pulse trains in
-`benches/`.
+CI runs `bash .ci/run`, which installs the Debian packages that the flow
+uses (make, patch, git, python3-venv and klayout), checks that ngspice,
+magic, netgen, signoff and the kit under `$PDK_ROOT` are present, and then
+runs `make test` and prints its time.
 
-The project needs ngspice (45 or later), the SKY130 kit under `$PDK_ROOT`
-and `signoff`, the sign-off command installed on the machine. The last line
-of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item is on the pending list,
-`signoff/pending`, which `make test` prints.
+Further targets serve design work and are not part of CI.
+
+| Target | Result |
+|---|---|
+| `make layout` | `build/gds/core.gds`, drawn by `layout/core.py` |
+| `make layout-plot` | `doc/core_layout.png` from the GDS |
+| `make budget` | extraction of the drawn core against its capacitance budget |
+| `make crossings` | the shortest benches at the crossings of the operating ranges, written to `doc/crossings.rst` |
+| `make stability-compare` | phase margins of the stability bench against double injection, on the schematic |
+| `make gmid` | the gm/ID tables in `gmid/`, from ngspice sweeps |
+| `make schedule` | the detector pulse trains in `benches/` |
+
+The project needs ngspice (45 or later), Magic, Netgen and KLayout, the
+SKY130 kit under `$PDK_ROOT` (there is no default path) and `signoff`, the
+sign-off command installed on the machine. The last line of `signoff run`
+is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item is on the pending list, `signoff/pending`, which
+`make test` prints.
 
 ## Layout of the repository
 
@@ -113,9 +124,11 @@ The table below lists where each part lives.
 | Path | Content |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block: csa, feedback, core, discriminator, trim_dac, channel |
+| `layout/` | gdstk script of the core and its plot |
 | `benches/` | ngspice decks of the benches and their shared fixture |
-| `catchpulse/` | gm/ID extraction, pulse trains, measurements, bench post-processing, threshold search |
+| `catchpulse/` | gm/ID extraction, pulse trains, measurements, bench post-processing, threshold search, extraction budget, crossings report |
 | `gmid/` | generated gm/ID tables |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations of the channel and of the drawn core, locked limits and the pending list |
+| `crossings/` | configuration of the crossings run, kept out of `signoff/` so that CI does not run it |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review findings and design notes |
+| `doc/` | design review findings, design notes, crossings and the core's layout plot |
