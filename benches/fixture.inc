@@ -4,7 +4,7 @@
 
 .param code=8
 .param vref=0.8 vthoff=40m
-.param ibias_csa=320n ibias_fb=4n ibias_disc=120n ibias_dac=13n
+.param ibias_csa=320n ibias_fb=4n ibias_disc=120n ibias_dac=18n
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}

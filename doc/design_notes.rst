@@ -182,6 +182,14 @@ U_T, so at -20 C it is 0.84 times the typical one. Plus and minus 3 sigma at
 untrimmed over the same 30 samples, with codes 3 to 10 chosen and no wrong
 decision on the 800 e- and 1200 e- pulses.
 
+With the core drawn, the sign-off run of revision 7aa672b gave 227 e- rms
+untrimmed and 25.4 e- rms trimmed with the 13 nA unit, codes 2 to 13
+chosen. The larger spread comes from the extracted core's devices, whose
+mismatch is drawn device by device, with the pair and the input device
+split into fingers. Against 227 e- the same rule needs a step of at least
+108 e- at typical, so the unit is now 18 nA (about 107 e- a step), which
+costs 0.14 uW and adds about 9 e- rms of quantisation.
+
 1.13 DC sweeps under the sign-off's compatibility mode
 ------------------------------------------------------
 
@@ -281,6 +289,20 @@ other nets (5 fF), 5.82 fF on ``out`` (10 fF) and 1.68 fF on the tail node
 ``xfeedback_tail`` (3 fF). Without the estimated wire loads of the
 schematic the gain at tt rose from 49.7 to 52.1 uV/e- (core_gain, signoff
 run of the core's configuration on revision 7aa672b).
+
+1.21 Schematic faults of a drawn block go unseen
+------------------------------------------------
+
+Once the core had a layout, the planted faults that patched
+``circuits/feedback.sp`` (the pair's gates swapped, the start-up clamp tied
+to ``vss``) no longer failed their rows, because the benches simulate the
+extracted layout and not the patched schematic. The clamp fault now patches
+the schematic and the drawn core alike, and still fails the startup row
+(6000 us at tt, ``signoff sim`` of the patched tree). The swapped pair gates
+are a schematic slip that LVS finds against the layout, so that fault moved
+to the core's configuration. The hit rows are guarded by a fault in a block
+that is not drawn, the discriminator's inputs swapped, which gave 4 wrong
+decisions at tt.
 
 2. Cases checked and found not to hold
 ======================================

@@ -72,7 +72,7 @@ the bench or test that covers it.
      - moderate
      - Budget with the geometry factor, 100 um mirrors in the
        transconductor, trim unit chosen against the measured spread
-       (13 nA).
+       (18 nA).
      - ``threshold_dispersion`` rows over 30 samples.
    * - R7
      - A pair sized for offset cannot meet a tail-node rule of C_F/2.

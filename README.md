@@ -43,7 +43,7 @@ ports, in this order.
 | ibias_csa | current in | 320 nA, amplifier bias |
 | ibias_fb | current in | 4 nA, transconductor tail |
 | ibias_disc | current in | 120 nA, discriminator bias |
-| ibias_dac | current in | 13 nA, trim DAC unit |
+| ibias_dac | current in | 18 nA, trim DAC unit |
 | trim0 to trim3 | input | trim code, trim3 the most significant bit |
 | vdd, vss | supply | 1.7 V to 1.9 V, ground |
 
