@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from catchpulse import post, schedule
+from wrdata import write_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -19,23 +20,6 @@ CHARGE = 1.602176634e-19
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-
-def write_wrdata(path, columns):
-    """Write columns {name: values} as ngspice wrdata does, complex ones as two columns."""
-    names, table = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            table += [values.real, values.imag]
-        else:
-            names.append(name)
-            table.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in np.array(table).T:
-        lines.append(" " + "".join(f"{value: .8e} " for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def run_post(bench, folder, monkeypatch, capsys, **environment):

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from catchpulse import measure, post, stability_compare
+from wrdata import write_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_PI = 2 * math.pi
@@ -17,23 +18,6 @@ U_T = 0.02585
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-
-def write_wrdata(path, columns):
-    """Write columns {name: values} as ngspice wrdata does, complex ones as two columns."""
-    names, table = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            table += [values.real, values.imag]
-        else:
-            names.append(name)
-            table.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in np.array(table).T:
-        lines.append(" " + "".join(f"{value: .9e} " for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def sweep(start=0.1, stop=1e10, per_decade=40):
