@@ -188,7 +188,8 @@ chosen. The larger spread comes from the extracted core's devices, whose
 mismatch is drawn device by device, with the pair and the input device
 split into fingers. Against 227 e- the same rule needs a step of at least
 108 e- at typical, so the unit is now 18 nA (about 107 e- a step), which
-costs 0.14 uW and adds about 9 e- rms of quantisation.
+costs 0.14 uW and adds about 9 e- rms of quantisation. The sign-off run of
+revision 0269f9d gave 31.7 e- rms trimmed and 229.9 e- rms untrimmed.
 
 1.13 DC sweeps under the sign-off's compatibility mode
 ------------------------------------------------------
@@ -303,6 +304,20 @@ are a schematic slip that LVS finds against the layout, so that fault moved
 to the core's configuration. The hit rows are guarded by a fault in a block
 that is not drawn, the discriminator's inputs swapped, which gave 4 wrong
 decisions at tt.
+
+1.22 Crossings of the operating ranges
+--------------------------------------
+
+``make crossings`` ran the shortest benches at eight crossings of process,
+supply, temperature and passives on revision 0269f9d, with the core
+extracted, and every binding row was met (``doc/crossings.rst``). The least
+discharge margin lies at ss with 1.7 V, -20 C and low passives (53.2
+degrees at 10 nA), below the 56.7 degrees of ff_cold, the worst sign-off
+corner. The highest ENC (132.9 e-) and the lowest gain (40.6 uV/e-) lie at
+ff with 1.7 V, 70 C and high passives, and the highest INL (1.42 %) at ss
+with 1.7 V, -20 C and low passives. A first run on revision 8e5e2ae, on the
+schematic before the noise work, put the ENC at 144.6 e- at that ff
+crossing.
 
 2. Cases checked and found not to hold
 ======================================

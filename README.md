@@ -54,35 +54,52 @@ the references, and drive `vref`, `vth` and the trim bits through 10 kOhm.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/catchpulse.toml`
-on revision fb9312a, on the schematic with estimated wire loads (no block is
-drawn yet). Each row gives the worst value over the five corners (tt, ss_hot,
-ss_cold, ff_cold, ff_hot) and both leakage ends (0 and 10 nA) where the row
-applies, and the corner where it occurs.
+and one of `signoff run signoff/core.toml` on revision 0269f9d. The core
+(amplifier and transconductor feedback) is drawn by `layout/core.py` and
+simulated from its extracted netlist (capacitance only). The discriminator
+and the trim DAC are not drawn yet and are simulated as schematics with
+estimated wire loads. Each row gives the worst value over the five corners
+(tt, ss_hot, ss_cold, ff_cold, ff_hot) and both leakage ends (0 and 10 nA)
+where the row applies, and the corner where it occurs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Charge gain, 200 to 2000 e- fit | 35 to 75 uV/e- | 39.9 uV/e- (49.9 at tt) | ss_hot, 0 nA | schematic |
-| ENC, 50 fF and 10 nA | at most 150 e- rms | 144.5 e- rms (128.5 at tt) | ss_hot | schematic |
-| ENC, stretch | at most 80 e- rms | 144.5 e- rms, missed | ss_hot | schematic |
-| Gain nonlinearity, 200 to 2000 e- | at most 2 % | 1.09 % | ff_cold, 0 nA | schematic |
-| Peaking time at 1000 e- | at most 400 ns | 50.2 ns | ss_hot | schematic |
-| Threshold dispersion after trim | at most 40 e- rms | 29.2 e- rms | tt, 30 mismatch samples | schematic |
-| Threshold dispersion before trim (code 8) | printed | 193 e- rms | tt, 30 mismatch samples | schematic |
-| Power, bias included, 10 nA | at most 10 uW | 9.07 uW | tt | schematic |
-| Wrong hit decisions, typical | 0 | 0 | tt, both leakage ends | schematic |
-| Wrong hit decisions, every corner | 0 | 0 | all corners | schematic |
-| Phase margin, amplifier loop | at least 45 deg | 80.6 deg | ff_cold, 10 nA | schematic |
-| Phase margin, discharge loop | at least 45 deg | 56.8 deg | ff_cold, 0 nA | schematic |
-| Phase margin, leakage loop | at least 45 deg | 87.9 deg | ss_cold, 10 nA | schematic |
-| Baseline settling after power-up | at most 5000 us | 1301 us | ff_cold, 0 nA | schematic |
+| Charge gain, 200 to 2000 e- fit | 35 to 75 uV/e- | 41.2 uV/e- (52.1 at tt) | ss_hot, 0 nA | extracted core |
+| Charge gain of the core alone | 35 to 75 uV/e- | 41.2 uV/e- | ss_hot, 0 nA | extracted core |
+| ENC, 50 fF and 10 nA | at most 150 e- rms | 134.3 e- rms | ss_hot | extracted core |
+| ENC, stretch | at most 80 e- rms | 134.3 e- rms, missed | ss_hot | extracted core |
+| Gain nonlinearity, 200 to 2000 e- | at most 2 % | 1.21 % | ff_cold, 0 nA | extracted core |
+| Peaking time at 1000 e- | at most 400 ns | 56.2 ns | ss_hot, 0 nA | extracted core |
+| Threshold dispersion after trim | at most 40 e- rms | 31.7 e- rms | tt, 30 mismatch samples | extracted core |
+| Threshold dispersion before trim (code 8) | printed | 229.9 e- rms | tt, 30 mismatch samples | extracted core |
+| Power, bias included, 10 nA | at most 10 uW | 8.73 uW | tt | extracted core |
+| Wrong hit decisions, typical | 0 | 0 | tt, both leakage ends | extracted core |
+| Wrong hit decisions, every corner | 0 | 0 | all corners | extracted core |
+| Wrong hit decisions after trim, 800 and 1200 e- | 0 | 0 | tt, 30 mismatch samples | extracted core |
+| Phase margin, amplifier loop | at least 45 deg | 79.4 deg (78.5 under mismatch) | ff_cold, 0 nA | extracted core |
+| Phase margin, discharge loop | at least 45 deg | 56.7 deg (55.9 under mismatch) | ff_cold, 10 nA | extracted core |
+| Phase margin, leakage loop | at least 45 deg | 90.6 deg (90.6 under mismatch) | ff_cold, 0 nA | extracted core |
+| Baseline settling after power-up | at most 5000 us | 904 us | ss_cold, 0 nA | extracted core |
+| Compensation source above saturation | at least 0.1 V | 0.57 V | ff_hot, 10 nA | extracted core |
+| Pair device Ma above saturation | at least 0.1 V | 0.24 V | ss_cold, 10 nA | extracted core |
 | Model against transistors, charge gain | at most 5 % | not built | | pending |
 
-In that run every binding row was met on the schematic. The sign-off of the
-current revision, whose circuits and benches are those of fb9312a, closes on
+The sign-off's own table labels the channel's rows "met on the schematic".
+They were simulated with the extracted core: the gain at tt (52.1 uV/e-)
+equals the core's own configuration, which simulates the extracted
+netlist, and not the schematic's 49.7 uV/e-. The crossings of the
+operating ranges, run outside CI, are in `doc/crossings.rst`.
+
+The core's configuration passed DRC (KLayout and Magic) with no error and
+matched in LVS. The core measures 66.2 x 58.0 um (`doc/core_layout.png`),
+and its extracted wiring lies within the budget of the architecture (0.19 fF
+between `in` and `out` outside C_F, `make budget` on revision 7aa672b). The
+mismatch rows under stability use 10 samples at tt, ff_cold and ss_cold.
+
+The core's configuration closes on `SIGNOFF PASS`. The channel's closes on
 `SIGNOFF OPEN`, because the model row and the parts not built yet (the
-core's layout, the model and their planted faults) stand in
-`signoff/pending`. Nothing is signed off until the verdict is
-`SIGNOFF PASS`.
+model and its planted fault) stand in `signoff/pending`. The channel is not
+signed off until its verdict is `SIGNOFF PASS`.
 
 ## Running it
 
