@@ -87,7 +87,8 @@ where the row applies, and the corner where it occurs.
 The sign-off's own table labels the channel's rows "met on the schematic".
 They were simulated with the extracted core: the gain at tt (52.1 uV/e-)
 equals the core's own configuration, which simulates the extracted
-netlist, and not the schematic's 49.7 uV/e-. The crossings of the
+netlist, and not the 49.7 uV/e- of the schematic (pulse bench, `signoff sim`
+on revision 5b57f37). The crossings of the
 operating ranges, run outside CI, are in `doc/crossings.rst`.
 
 The core's configuration passed DRC (KLayout and Magic) with no error and
