@@ -94,14 +94,18 @@ def blocks_text(project: dict, source: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def read_toml(path: Path) -> dict:
+    if not path.is_file():
+        raise CrossingsError(f"{path}: configuration missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingsError(f"{path}: {error}") from None
+
+
 def write_blocks(source=PROJECT_CONFIGURATION, target=BLOCKS) -> Path:
     source, target = Path(source), Path(target)
-    if not source.is_file():
-        raise CrossingsError(f"{source}: configuration missing")
-    try:
-        project = tomllib.loads(source.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingsError(f"{source}: {error}") from None
+    project = read_toml(source)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(blocks_text(project, str(source)))
     return target
@@ -156,12 +160,7 @@ def condition_sets(at: dict) -> tuple:
 
 def read_configuration(path=CONFIGURATION) -> tuple[list[Corner], list[Row]]:
     path = Path(path)
-    if not path.is_file():
-        raise CrossingsError(f"{path}: configuration missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingsError(f"{path}: {error}") from None
+    data = read_toml(path)
     if not data.get("corner") or not data.get("spec"):
         raise CrossingsError(f"{path}: no [[corner]] or no [[spec]]")
 
