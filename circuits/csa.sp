@@ -25,7 +25,7 @@ XM4i b    vbn  vss  vss sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 as=0
 XM4j b    vbn  vss  vss sky130_fd_pr__nfet_01v8 W=0.5  L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
-* Bias, 0.34 uA reference and two cascode branches of 0.16 uA
+* Bias, 0.32 uA reference and two cascode branches of 0.15 uA
 * ----------------------------------------------------------------------------
 
 XM5  ibias_csa ibias_csa vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit
