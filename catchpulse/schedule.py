@@ -45,10 +45,20 @@ CHANNEL_STOP = 95e-6
 NOISE_TRAIN = ((10e-6, 1000),)
 NOISE_STOP = 30e-6
 
+# datasheet curves, each pulse 20 us after the last, so a clipped one settles
+SHAPE_TRAIN = ((10e-6, 1000), (30e-6, 5000))
+SHAPE_STOP = 50e-6
+
+CURVE_CHARGES = (100, 200, 300, 500, 700, 1000, 1500, 2000, 3000, 5000, 7000, 10000, 14000, 20000)
+CHARGE_TRAIN = tuple(((10 + 20 * index) / 1e6, charge_e) for index, charge_e in enumerate(CURVE_CHARGES))
+CHARGE_STOP = 290e-6
+
 TRAINS = {
     "pulse_train": PULSE_TRAIN,
     "channel_train": CHANNEL_TRAIN,
     "noise_train": NOISE_TRAIN,
+    "shape_train": SHAPE_TRAIN,
+    "charge_train": CHARGE_TRAIN,
 }
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
