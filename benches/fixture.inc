@@ -11,9 +11,12 @@
 .param bit3={floor(code/8)-2*floor(code/16)}
 
 * supply and bias references, all drawn from vdd
-* Only the startup bench lowers ramp_from, to ramp the supply from 0 V.
+* Only the startup bench lowers ramp_from, to ramp the supply from 0 V, and
+* only the behaviour bench steps the supply by vdd_step, with a 1 ns edge.
 .param ramp_from=1 ramp_time=10u
-Vdd     vdd  0 PWL(0 {ramp_from*vdd}        {ramp_time} {vdd})
+.param vdd_step=0 vdd_step_at=1
+Vdd     vdd  0 PWL(0 {ramp_from*vdd}        {ramp_time} {vdd}
++                  {vdd_step_at} {vdd}    {vdd_step_at+1n} {vdd+vdd_step})
 Ics     vdd  ibias_csa  PWL(0 {ramp_from*ibias_csa}  {ramp_time} {ibias_csa})
 Ifb     vdd  ibias_fb   PWL(0 {ramp_from*ibias_fb}   {ramp_time} {ibias_fb})
 Idisc   vdd  ibias_disc PWL(0 {ramp_from*ibias_disc} {ramp_time} {ibias_disc})

@@ -1,0 +1,13 @@
+* The cells of bench double_pulse
+* core, extracted by Magic
+.subckt core in out vref ibias_csa ibias_fb vdd vss
+R1 in out 1Meg
+.ends
+* discriminator
+.subckt discriminator out vth trimp trimn ibias_disc hit vdd vss
+R1 out hit 1Meg
+.ends
+* trim_dac
+.subckt trim_dac trim0 trim1 trim2 trim3 ibias_dac trimp trimn vdd vss
+R1 trimp trimn 1Meg
+.ends

@@ -124,6 +124,7 @@ Further targets serve design work and are not part of CI.
 | `make layout-plot` | `doc/core_layout.png` from the GDS |
 | `make budget` | extraction of the drawn core against its capacitance budget |
 | `make crossings` | the shortest benches at the crossings of the operating ranges, written to `doc/crossings.rst` |
+| `make behaviour` | supply and leakage steps, double-pulse resolution and charge thresholds of the whole channel, written to `doc/behaviour.rst` |
 | `make stability-compare` | phase margins of the stability bench against double injection, on the schematic |
 | `make gmid` | the gm/ID tables in `gmid/`, from ngspice sweeps |
 | `make schedule` | the detector pulse trains in `benches/` |
