@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from catchpulse import curves, measure, schedule  # noqa: E402
+from catchpulse import curves, measure, model, schedule, threshold  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Records and targets
@@ -38,6 +38,11 @@ SCHEMATICS = re.compile(r"^Not a sign-off\. Schematic of (?P<cells>[^;]*);", re.
 # The corners, shapes and typical runs of mk/plots.mk
 SHAPES = "shapes"
 TYPICAL = "typical"
+MODEL = "model"
+NOISE = "noise"
+DETECTOR = "detector"
+SAMPLES = "threshold"
+PRINTED = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 
 SIZE_INCHES = (6.4, 4.2)
 DPI = 100
@@ -106,6 +111,42 @@ def source(records, name):
     return ", ".join(parts)
 
 
+def printed(path, names):
+    """Figures that a post or command printed as 'name = number'; a missing one fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if match:
+            found[match["name"]] = match["value"]
+    values = {}
+    for name in names:
+        if name not in found:
+            raise ValueError(f"{path}: no figure {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {found[name]} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise ValueError(f"{path}: {name} is not finite")
+    return values
+
+
+def model_parameters(records):
+    return model.load(Path(records) / MODEL / "spec" / "model" / "tt" / "model_parameters.json")
+
+
+def sample_thresholds(records):
+    """Trimmed pulse thresholds of the mismatch samples at tt, in e-."""
+    folder = Path(records) / SAMPLES / "spec" / "threshold"
+    found = sorted(folder.glob("tt_sample_*")) if folder.is_dir() else []
+    if not found:
+        raise FileNotFoundError(f"{folder}: no mismatch samples of the threshold bench")
+    return np.array([printed(path / "command.log", ["trimmed_e"])["trimmed_e"] for path in found])
+
+
 def spoken(items):
     items = list(items)
     return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
@@ -169,9 +210,15 @@ def tot_timewalk(records):
     folder = typical_run(records, TYPICAL, "curve_charge")
     table = curves.read_table(folder / curves.TOT_TABLE, curves.TOT_COLUMNS)
 
+    p = model_parameters(records)
+    charges = np.geomspace(table["charge_e"].min(), table["charge_e"].max(), 24)
+    width, _ = model.time_over_threshold(p, charges, p.trip_v[threshold.MIDDLE_CODE])
+
     image, (upper, lower) = canvas(2, 1, sharex=True)
-    upper.semilogx(table["charge_e"], table["tot_ns"] * 1e-3, "o-", markersize=4, linewidth=1)
+    upper.semilogx(table["charge_e"], table["tot_ns"] * 1e-3, "o", markersize=4, label="transistors, hit")
+    upper.semilogx(charges, width * 1e6, "-", linewidth=1, label="model, out above the DC trip")
     upper.set_ylabel("time over threshold (us)")
+    upper.legend(fontsize="small")
     lower.semilogx(table["charge_e"], table["walk_ns"], "o-", markersize=4, linewidth=1)
     lower.set_ylabel("time walk (ns)")
     lower.set_xlabel("charge (e-)")
@@ -179,7 +226,81 @@ def tot_timewalk(records):
         axis.grid(alpha=0.3, which="both")
     image.tight_layout()
     return Figure(image, "Time over threshold and time walk of hit against input charge at tt, trim code 8 "
-                  "and the fixture's threshold.", "curve_charge", ("tt",), source(records, TYPICAL))
+                  "and the fixture's threshold, with the model's time over threshold.",
+                  "curve_charge and model", ("tt",), source(records, TYPICAL))
+
+
+def enc_records(records):
+    p = model_parameters(records)
+    leak_runs = {}
+    folder = Path(records) / NOISE / "spec" / "noise"
+    for path in sorted(folder.glob("tt_ileak_*")) if folder.is_dir() else []:
+        match = RUN_FOLDER.match(path.name)
+        if not match:
+            raise ValueError(f"{path}: not a run folder of one corner")
+        leak_runs[float(match["ileak"])] = printed(path / "post.log", ["enc_e"])["enc_e"]
+    if not leak_runs:
+        raise FileNotFoundError(f"{folder}: no runs of the noise bench")
+    detector_log = Path(records) / DETECTOR / "spec" / "model_detector" / "tt" / "command.log"
+    detector_runs = {}
+    names = {float(name.split("_")[2][:-1]) * 1e-15: name for name in
+             (f"enc_transistor_{value}f_e" for value in (50, 75, 100))}
+    found = printed(detector_log, list(names.values()))
+    for capacitance, name in names.items():
+        detector_runs[capacitance] = found[name]
+    return p, leak_runs, detector_runs
+
+
+def enc_vs_leakage(records):
+    p, leak_runs, detector_runs = enc_records(records)
+    current = np.linspace(0, 10e-9, 41)
+    detector = np.linspace(25e-15, 100e-15, 31)
+
+    image, (left, right) = canvas(1, 2, sharey=True)
+    left.plot(current * 1e9, [model.enc(p, value) for value in current], "-", linewidth=1, label="model")
+    left.plot(np.array(list(leak_runs)) * 1e9, list(leak_runs.values()), "o", markersize=5, label=".noise")
+    left.set_xlabel("leakage (nA), 50 fF")
+    left.set_ylabel("ENC (e- rms)")
+    right.plot(detector * 1e15, [model.enc(p.with_detector(value), 1e-8) for value in detector], "-",
+               linewidth=1, label="model")
+    right.plot(np.array(list(detector_runs)) * 1e15, list(detector_runs.values()), "o", markersize=5,
+               label=".noise")
+    right.set_xlabel("detector capacitance (fF), 10 nA")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize="small")
+    image.tight_layout()
+    return Figure(image, "ENC against leakage and against detector capacitance at tt, model lines and "
+                  "transistor points from .noise.", "model, model_detector and noise", ("tt",),
+                  source(records, MODEL))
+
+
+def efficiency_vs_charge(records):
+    p = model_parameters(records)
+    thresholds = model.code_thresholds(p)
+    mean, trimmed = model.trimmed_residual(thresholds, model.untrimmed_dispersion(p), threshold.TARGET_E)
+    noise = model.enc(p, 1e-8)
+    samples = np.sort(sample_thresholds(records))
+
+    charge = np.linspace(0, 3000, 301)
+    image, axis = canvas()
+    axis.plot(charge, model.efficiency(charge, mean, np.hypot(noise, trimmed)), "-", linewidth=1,
+              label=f"model, ENC {noise:.0f} e- and dispersion {trimmed:.0f} e-")
+    axis.plot(charge, model.efficiency(charge, mean, trimmed), "--", linewidth=1,
+              label="model, dispersion alone")
+    fraction = (np.arange(samples.size) + 0.5) / samples.size
+    axis.plot(samples, fraction, "o", markersize=4,
+              label=f"transistors, {samples.size} mismatch samples, noiseless")
+    axis.set_xlabel("charge (e-)")
+    axis.set_ylabel("detection efficiency")
+    axis.set_xlim(charge[0], charge[-1])
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize="small", loc="lower right")
+    image.tight_layout()
+    return Figure(image, "Detection efficiency of trimmed pixels against charge at tt and 10 nA, model lines "
+                  "and the trimmed thresholds of transistor mismatch samples.", "model and threshold", ("tt",),
+                  source(records, MODEL))
+
 
 
 def threshold_vs_code(records):
@@ -208,6 +329,8 @@ FIGURES = {
     "peak_vs_charge": peak_vs_charge,
     "tot_timewalk": tot_timewalk,
     "threshold_vs_code": threshold_vs_code,
+    "enc_vs_leakage": enc_vs_leakage,
+    "efficiency_vs_charge": efficiency_vs_charge,
 }
 
 

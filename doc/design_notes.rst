@@ -319,6 +319,60 @@ with 1.7 V, -20 C and low passives. A first run on revision 8e5e2ae, on the
 schematic before the noise work, put the ENC at 144.6 e- at that ff
 crossing.
 
+1.23 The model misses the large-signal gain at ff_cold
+------------------------------------------------------
+
+The model (``catchpulse/model.py``) integrates the node equations of the
+amplifier and the pair over the pulse bench's charges and fits the same line
+as the pulse bench. Its parameters come from the model bench's block runs at
+the corner. The transistors' amplitude per electron grows with the charge
+(60.2 uV/e- at 200 e- against 66.3 at 2000 e- at ff_cold), and the fitted
+slope lies above every single amplitude. The model follows the small-signal
+shape to within 1 % at every corner but reproduces only about half of this
+growth. Three attempts were run with ``signoff sim`` on the model bench at
+ff_cold, the worst corner, on the working tree before the commit that added
+the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change to the model
+     - Model gain at ff_cold
+     - Error
+   * - 1
+     - pair as Mb cut off by a lagging tail, gain-bandwidth product at four
+       output levels
+     - 63.29 uV/e-
+     - 5.37 %
+   * - 2
+     - gain-bandwidth product at twelve output levels, 0 to 300 mV
+     - 63.38 uV/e-
+     - 5.21 %
+   * - 3
+     - input device as an exponential in weak inversion (gm/ID of 19 /V)
+     - 63.40 uV/e-
+     - 5.18 %
+
+A pair whose tail follows through the exponential of Ma was also tried at tt,
+and it lowered the model's gain from 50.4 to 48.7 uV/e- against 52.1 on
+transistors, the wrong way. A charge balance of the input node at tt, with
+sense sources on C_F and on the input device's gates, leaves about 8 % of a
+2000 e- pulse at the peak that neither the MIM device, the wiring nor the
+change of Mb's current accounts for, and 4.6 % of a 200 e- pulse. Its source
+was not found. The row is met at tt, ss_hot, ss_cold and ff_hot (3.2, 1.9,
+2.4 and 3.2 %) and stays on the pending list at ff_cold, with its best
+figure of 5.2 % from attempt 3 not taken, because attempts 2 and 3 changed
+the figure by less than the spread between corners.
+
+1.24 Discriminator banks and DC sweeps
+--------------------------------------
+
+The model bench first swept ``vth`` in a DC analysis over sixteen copies of
+the discriminator and the DAC, and every point went through gmin stepping,
+as in 1.13. The bench ramps ``vth`` in a slow transient instead, at
+1 mV/us, as the threshold bench does.
+
 2. Cases checked and found not to hold
 ======================================
 

@@ -347,6 +347,23 @@ def records(root, monkeypatch, capsys):
     shutil.copy(CASES / "curves_typical.log", root / f"{plots.TYPICAL}.log")
     (root / f"{plots.SHAPES}.log").write_text((CASES / "curves_typical.log").read_text())
 
+    folder = root / plots.MODEL / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "model_parameters.json", folder / "model_parameters.json")
+    shutil.copy(CASES / "curves_typical.log", root / f"{plots.MODEL}.log")
+    for leakage, enc in (("1e-09", 80.0), ("1e-08", 116.0)):
+        folder = root / plots.NOISE / "spec" / "noise" / f"tt_ileak_{leakage}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"enc_e = {enc}\ngain_uv_per_e = 50.2\n")
+    folder = root / plots.DETECTOR / "spec" / "model_detector" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("enc_transistor_50f_e = 115.7\nenc_transistor_75f_e = 123.8\n"
+                                        "enc_transistor_100f_e = 131.6\n")
+    for sample, value in enumerate((960.0, 1010.0, 1040.0, 990.0), start=1):
+        folder = root / plots.SAMPLES / "spec" / "threshold" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"trimmed_e = {value}\nuntrimmed_e = 1100\n")
+
 
 def png_size(path):
     data = path.read_bytes()
@@ -373,7 +390,8 @@ def test_plots_writes_every_figure(tmp_path, monkeypatch, capsys):
     assert "core extracted, discriminator and trim_dac as schematics" in text
 
 
-@pytest.mark.parametrize("damage", ["trim", "gain", "shape", "corner", "log", "tot"])
+@pytest.mark.parametrize("damage", ["trim", "gain", "shape", "corner", "log", "tot", "model", "noise",
+                                    "detector", "samples"])
 def test_plots_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch, capsys, damage):
     root = tmp_path / "records"
     records(root, monkeypatch, capsys)
@@ -388,6 +406,15 @@ def test_plots_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch, capsy
         shutil.rmtree(root / plots.SHAPES / "spec" / "curve_shape" / "ff_hot_ileak_0.0")
     elif damage == "log":
         shutil.copy(CASES / "curves_nosource.log", root / f"{plots.TYPICAL}.log")
+    elif damage == "model":
+        (root / plots.MODEL / "spec" / "model" / "tt" / "model_parameters.json").write_text("{}")
+    elif damage == "noise":
+        (root / plots.NOISE / "spec" / "noise" / "tt_ileak_1e-08" / "post.log").write_text("enc_e = nan\n")
+    elif damage == "detector":
+        (root / plots.DETECTOR / "spec" / "model_detector" / "tt" / "command.log").write_text(
+            "enc_transistor_50f_e = 115.7\n")
+    elif damage == "samples":
+        shutil.rmtree(root / plots.SAMPLES)
     else:
         (root / plots.TYPICAL / "spec" / "curve_charge" / "tt_ileak_0.0" / curves.TOT_TABLE).write_text(
             "charge_e,walk_ns,tot_ns\n1000,30,\n")
