@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from catchpulse import measure, schedule
+from catchpulse.post import FigureError, read_record, run_folder, show
 
 # ------------------------------------------------------------------------------
 # Records and settings
@@ -35,14 +36,6 @@ TOT_FROM_E = 1000
 
 # A pulse must be back on its baseline before the next one starts.
 SETTLE_LIMIT = 1e-3
-
-
-class FigureError(Exception):
-    """A check on the figures failed. The figures are printed before the error."""
-
-    def __init__(self, message, figures):
-        super().__init__(message)
-        self.figures = figures
 
 
 # ------------------------------------------------------------------------------
@@ -93,17 +86,6 @@ def read_trim_table(path, codes=16):
     if not np.array_equal(table["code"], np.arange(codes)):
         raise ValueError(f"{path}: the codes are not 0 to {codes - 1} in order")
     return table
-
-
-def read_record(path, columns, stop):
-    """A transient record that must reach the end of its run."""
-    data = measure.read_wrdata(path, columns)
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise ValueError(f"{path}: the record ends at {data['time'][-1]:.6g} s, before {stop:.6g} s")
-    for name in columns[1:]:
-        if np.iscomplexobj(data[name]):
-            raise ValueError(f"{path}: {name} is complex in a transient record")
-    return data
 
 
 # ------------------------------------------------------------------------------
@@ -178,16 +160,6 @@ def windows(train, stop):
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-
-
-def run_folder():
-    text = os.environ.get("SIGNOFF_DIR", "").strip()
-    if not text:
-        raise ValueError("SIGNOFF_DIR is not set")
-    folder = Path(text)
-    if not folder.is_dir():
-        raise FileNotFoundError(f"{folder}: no such folder")
-    return folder
 
 
 def supply():
@@ -290,14 +262,6 @@ BENCHES = {
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-
-
-def show(figures):
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.9g}")
 
 
 def main(argv=None):

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ BASELINE_TO = 20e-9
 PEAK_WINDOW = 3e-6
 MIN_PULSE_TO_RIPPLE = 5
 MAGNITUDE_FLOOR = 1e-6
+PRINTED = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 
 # ------------------------------------------------------------------------------
 # ngspice wrdata files
@@ -186,6 +188,29 @@ def gain_fit(charges_e, amplitudes_v):
         raise ValueError("the fitted output at the largest charge is not positive")
     inl_pct = np.max(np.abs(residual)) / full_scale * 100
     return float(slope * 1e6), float(intercept), float(inl_pct)
+
+
+def read_printed(path, names):
+    """Figures that a post or command printed as 'name = number'; a missing one fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if match:
+            found[match["name"]] = match["value"]
+    values = {}
+    for name in names:
+        if name not in found:
+            raise ValueError(f"{path}: no figure {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {found[name]} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise ValueError(f"{path}: {name} is not finite")
+    return values
 
 
 # ------------------------------------------------------------------------------

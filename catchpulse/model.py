@@ -292,7 +292,7 @@ def time_over_threshold(p, charges_e, threshold_v, stop=25e-6, step=0.5e-9):
 # ------------------------------------------------------------------------------
 
 def parallel_noise(p, leakage):
-    """S_i,par = S_0 + s I_leak: detector shot noise, compensation source and pair, A^2/Hz."""
+    """S_i,par = S_0 + S_1 I_leak: detector shot noise, compensation source and pair, A^2/Hz."""
     return p.s_par_0 + p.s_par_slope * leakage
 
 

@@ -48,9 +48,9 @@ PAIR_POLE_BAND = (3e5, 3e6)
 NOISE_POINTS = "dec 20 1 1g"
 NOISE_FIT_BAND = (1e4, 3e7)
 
-# small pulse, discharge slope, clipped swing
-STEP_PULSES = ((2e-6, 100), (6e-6, 10000), (16e-6, 40000))
-STEP_STOP = 30e-6
+# discharge slope, then the clipped swing
+STEP_PULSES = ((2e-6, 10000), (12e-6, 40000))
+STEP_STOP = 26e-6
 SLOPE_SPAN = (0.7, 0.3)
 
 SAMPLES = 30
@@ -348,8 +348,8 @@ def discharge(setting, c_f):
     time, out = data["time"], data["v(out)"]
     starts = [start for start, _ in STEP_PULSES]
     baselines, amplitudes, _ = measure.pulse_amplitudes(time, out, starts)
-    return {"i_f": c_f * fall_slope(time, out - baselines[1], starts[1], starts[2]),
-            "swing": float(amplitudes[2])}
+    return {"i_f": c_f * fall_slope(time, out - baselines[0], starts[0], starts[1]),
+            "swing": float(amplitudes[1])}
 
 
 def fall_slope(time, out, start, stop):
@@ -430,7 +430,8 @@ def comparator_bank(setting, codes, name, mismatch):
                   f"Xl{index} hit{index} 0 0 vdd_load vdd_load hb{index} {LOAD_CELL}"]
         for bit in range(4):
             level = "{vdd}" if (code >> bit) & 1 else "0"
-            lines += [f"Vt{bit}_{index} td{bit}_{index} 0 {level}", f"Rt{bit}_{index} td{bit}_{index} t{bit}_{index} {DRIVE!r}"]
+            lines += [f"Vt{bit}_{index} td{bit}_{index} 0 {level}",
+                      f"Rt{bit}_{index} td{bit}_{index} t{bit}_{index} {DRIVE!r}"]
     hits = [f"v(hit{index})" for index in range(len(codes))]
     body = [f"save v(vth) {' '.join(hits)}", f"tran 10n {RAMP_HOLD + RAMP_TIME!r} 0 {RAMP_MAX_STEP!r}",
             f"wrdata {name}.txt v(vth) {' '.join(hits)}"]
@@ -565,7 +566,7 @@ def parameters(setting):
     spectra = {ileak: noise(setting, ileak) for ileak in LEAKAGES}
     densities = {ileak: fit_input_noise(frequency, density, c_total)
                  for ileak, (frequency, density, _) in spectra.items()}
-    (dark, white_dark, flicker_dark), (leak, white_leak, flicker_leak) = densities[0.0], densities[1e-8]
+    (dark, white_dark, flicker_dark), (leak, white_leak, flicker_leak) = densities[LEAKAGES[0]], densities[LEAKAGES[1]]
 
     trips = comparator_bank(setting, list(range(16)), "codes", mismatch=False)
     offsets = comparator_bank(setting, [MIDDLE_CODE] * SAMPLES, "discriminators", mismatch=True)
@@ -574,7 +575,8 @@ def parameters(setting):
     partial = model.Parameters(
         corner=setting.corner, temperature_c=setting.temperature, c_f=c_f, c_det=DETECTOR,
         c_in=small["c_d"] - DETECTOR, a_0=small["a_0"], gbw_levels=GBW_LEVELS, gbw=small["gbw"],
-        g_m=small["g_m"], input_slope=small["input_slope"], g_f=small["g_f"], tau_p=small["tau_p"], i_f=large["i_f"], swing=large["swing"],
+        g_m=small["g_m"], input_slope=small["input_slope"], g_f=small["g_f"], tau_p=small["tau_p"],
+        i_f=large["i_f"], swing=large["swing"],
         s_par_0=dark, s_par_slope=(leak - dark) / LEAKAGES[1],
         s_white=(white_dark + white_leak) / 2, k_flicker=(flicker_dark + flicker_leak) / 2,
         trip_v=tuple(float(trip) for trip in trips), pulse_excess_v=0.0,

@@ -42,7 +42,6 @@ MODEL = "model"
 NOISE = "noise"
 DETECTOR = "detector"
 SAMPLES = "threshold"
-PRINTED = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 
 SIZE_INCHES = (6.4, 4.2)
 DPI = 100
@@ -111,29 +110,6 @@ def source(records, name):
     return ", ".join(parts)
 
 
-def printed(path, names):
-    """Figures that a post or command printed as 'name = number'; a missing one fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = PRINTED.match(line)
-        if match:
-            found[match["name"]] = match["value"]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise ValueError(f"{path}: no figure {name}")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise ValueError(f"{path}: {name} = {found[name]} is not a number") from None
-        if not np.isfinite(values[name]):
-            raise ValueError(f"{path}: {name} is not finite")
-    return values
-
-
 def model_parameters(records):
     return model.load(Path(records) / MODEL / "spec" / "model" / "tt" / "model_parameters.json")
 
@@ -144,7 +120,7 @@ def sample_thresholds(records):
     found = sorted(folder.glob("tt_sample_*")) if folder.is_dir() else []
     if not found:
         raise FileNotFoundError(f"{folder}: no mismatch samples of the threshold bench")
-    return np.array([printed(path / "command.log", ["trimmed_e"])["trimmed_e"] for path in found])
+    return np.array([measure.read_printed(path / "command.log", ["trimmed_e"])["trimmed_e"] for path in found])
 
 
 def spoken(items):
@@ -238,14 +214,14 @@ def enc_records(records):
         match = RUN_FOLDER.match(path.name)
         if not match:
             raise ValueError(f"{path}: not a run folder of one corner")
-        leak_runs[float(match["ileak"])] = printed(path / "post.log", ["enc_e"])["enc_e"]
+        leak_runs[float(match["ileak"])] = measure.read_printed(path / "post.log", ["enc_e"])["enc_e"]
     if not leak_runs:
         raise FileNotFoundError(f"{folder}: no runs of the noise bench")
     detector_log = Path(records) / DETECTOR / "spec" / "model_detector" / "tt" / "command.log"
     detector_runs = {}
     names = {float(name.split("_")[2][:-1]) * 1e-15: name for name in
              (f"enc_transistor_{value}f_e" for value in (50, 75, 100))}
-    found = printed(detector_log, list(names.values()))
+    found = measure.read_printed(detector_log, list(names.values()))
     for capacitance, name in names.items():
         detector_runs[capacitance] = found[name]
     return p, leak_runs, detector_runs
@@ -375,8 +351,11 @@ def git_revision():
 
 
 def make(records, documents, revision, command):
-    figures = {name: draw(records) for name, draw in FIGURES.items()}
-    images = {name: png(figure) for name, figure in figures.items()}
+    try:
+        figures = {name: draw(records) for name, draw in FIGURES.items()}
+        images = {name: png(figure) for name, figure in figures.items()}
+    finally:
+        plt.close("all")
 
     # Nothing is written until every figure has been drawn.
     documents = Path(documents)

@@ -372,6 +372,24 @@ the discriminator and the DAC, and every point went through gmin stepping,
 as in 1.13. The bench ramps ``vth`` in a slow transient instead, at
 1 mV/us, as the threshold bench does.
 
+1.25 Fast steps of the supply and of the leakage fire hit
+---------------------------------------------------------
+
+``make behaviour`` on revision b98a9e7 found that a step of +5 mV on
+``vdd`` with a 1 ns edge fires ``hit`` at every corner, about 1700 e- at the
+input, and that a leakage step of about 1 nA in 1 ns fires it as well. The
+cause of the first was not isolated in a run (``v(in)`` was not saved). The
+likely one is that the input device's source sits on ``vdd`` while the loop
+holds its gate, so ``in`` follows the supply and the sensor's charge is
+integrated, since 5 mV on 50 fF alone is 1560 e-. A leakage
+step faster than the leakage loop (under 4 kHz) is integrated in the same
+way until the loop catches up. No row of the specification covers either
+case, and the channel is unchanged. A matrix would filter the analog supply
+of the input devices or reference the sensor to it, and the datasheet
+states both limits. The same run put the trip point of code 0 at 2.8 mV
+below the baseline at tt, so the global threshold must keep the trimmed
+codes above it.
+
 2. Cases checked and found not to hold
 ======================================
 

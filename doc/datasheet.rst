@@ -1,0 +1,389 @@
+=====================================================
+catchpulse pixel readout channel, SKY130, 1.8 V
+=====================================================
+
+1. Description
+==============
+
+catchpulse is the readout channel of one pixel of a hybrid pixel detector,
+built from the 1.8 V devices of SKY130 (nfet_01v8 and pfet_01v8). A
+charge-sensitive amplifier integrates the electrons of a 50 fF sensor on a
+MIM feedback capacitor C_F of one 1 x 1 um unit. A differential pair with a
+tail of 4 nA discharges C_F at a fixed slope, which makes the time over
+threshold grow linearly with the charge, and the same pair drives an
+integrating loop on the node X that sets a compensation source at the input,
+so up to 15 nA of sensor leakage leaves the baseline at ``vref``. A
+discriminator with a 4-bit trim DAC compares the amplifier output with a
+global threshold ``vth`` and holds ``hit`` high while the pulse lies above
+it.
+
+The channel is built from three blocks, as shown below.
+
+::
+
+                 vref                                 vth
+                  |                                    |
+  sensor   in  +--+-----------------------+  out  +----+----------+  hit
+  50 fF ------>| core                     |------>| discriminator |------>
+  ileak        |  csa      amplifier      |       +-----^---------+
+               |  feedback C_F, pair, X   |             | trimp, trimn
+               +--------------------------+       +-----+---------+
+                                                  | trim_dac      |<-- trim[3:0]
+                                                  +---------------+
+
+The amplifier (``csa``) is a cascoded PMOS-input stage of 3.1 uA in weak
+inversion with a cascoded NMOS load, for an open-loop gain of about 2800.
+The core (amplifier and feedback) is drawn and every figure of the channel
+below is simulated with its extracted netlist. The discriminator and the
+trim DAC are schematics with estimated wire loads.
+
+2. Pins
+=======
+
+The channel subcircuit ``channel`` has the following pins, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Type
+     - Description
+   * - in
+     - analog
+     - sensor input pad
+   * - out
+     - analog
+     - amplifier output, baseline at ``vref``
+   * - hit
+     - output
+     - high while the pulse exceeds the threshold
+   * - vref
+     - analog
+     - baseline reference
+   * - vth
+     - analog
+     - global threshold, ``vth - vref`` sets the charge threshold
+   * - ibias_csa
+     - current in
+     - amplifier bias
+   * - ibias_fb
+     - current in
+     - tail of the discharge pair
+   * - ibias_disc
+     - current in
+     - discriminator bias
+   * - ibias_dac
+     - current in
+     - trim DAC unit
+   * - trim0 to trim3
+     - input
+     - trim code, trim3 the most significant bit
+   * - vdd, vss
+     - supply
+     - supply and ground
+
+3. Operating conditions and bias settings
+=========================================
+
+Every figure of this datasheet holds over the conditions in the first
+table. The five sign-off corners combine them as listed in the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply ``vdd``
+     - 1.7 V
+     - 1.8 V
+     - 1.9 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 70 C
+   * - Sensor capacitance
+     -
+     - 50 fF
+     -
+   * - Sensor leakage
+     - 0 nA
+     -
+     - 10 nA
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.7 V
+     - 70 C
+     - high
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - -20 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.9 V
+     - -20 C
+     - low
+   * - ff_hot
+     - ff
+     - 1.7 V
+     - 70 C
+     - low
+
+The bias currents are sunk by diode-connected NMOS devices inside the
+blocks and must be sourced from ``vdd``. The references are driven through
+10 kOhm. The settings of the benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Setting
+     - Value
+     - Note
+   * - ``ibias_csa``
+     - 320 nA
+     - mirrored up to 3.1 uA in the input device
+   * - ``ibias_fb``
+     - 4 nA
+     - pair tail, 2 nA discharge current
+   * - ``ibias_disc``
+     - 120 nA
+     - 600 nA tail of the discriminator pair
+   * - ``ibias_dac``
+     - 18 nA
+     - one DAC unit
+   * - ``vref``
+     - 0.8 V
+     - baseline
+   * - ``vth - vref``
+     - 40 mV
+     - global threshold, about 1000 e- at code 8 and tt
+   * - trim code
+     - 8
+     - middle code, untrimmed
+
+4. Electrical characteristics
+=============================
+
+The table gives each figure of the specification as the worst value over
+the five corners and both leakage ends (0 and 10 nA) where the row applies.
+Each figure names the run that made it and its source: the extracted core
+(with the discriminator and the trim DAC as schematics), or the model.
+Runs named "sign-off" are ``signoff run signoff/catchpulse.toml`` on the
+revision given.
+
+.. include:: datasheet_table.rst
+
+The threshold rows come from 30 mismatch samples at tt, each trimmed to the
+code whose pulse threshold lies nearest 1000 e-.
+
+5. Model
+========
+
+``catchpulse/model.py`` models the charge gain, the noise and the threshold
+errors of the channel. Its parameters come from block simulations that the
+``model`` bench runs at the corner being judged, through the same models and
+extracted netlist as the other benches. Nothing in it is typed in from a
+result.
+
+5.1 Parameters from block simulations
+-------------------------------------
+
+The bench takes each parameter from one block run, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Parameter
+     - Block run
+   * - C_F
+     - AC current through the MIM unit alone at its drawn size, plus the
+       extracted wiring between ``in`` and ``out``
+   * - A_0, GBW at 11 output levels
+     - AC current into ``in`` of the channel, A = -v_out/v_in, with ``vref``
+       raised by 0 to 200 mV and ``vth`` held
+   * - C_in, g_f, tau_p
+     - the same run, from the admittance of ``in`` with C_F and A removed
+   * - gm and gm/ID of the input device
+     - operating point of its fingers, found in the netlist by their gate
+   * - I_f, swing
+     - pulses of 10000 e- (falling slope times C_F) and 40000 e- (highest
+       output)
+   * - S_0, S_1, S_w, K_f
+     - ``.noise`` of the channel referred to a current at ``in``, at 0 and
+       10 nA, each fitted as S_par + (2 pi f C_T)^2 (S_w + K_f/f), with
+       S_par = S_0 at 0 nA and S_0 + S_1 x 10 nA at 10 nA
+   * - trip point of each code
+     - sixteen discriminators with their DACs on nominal devices, ``out``
+       held at ``vref`` and ``vth`` ramped
+   * - baseline and discriminator offsets
+     - thirty cores and thirty discriminators with their DACs at code 8, the
+       kit's mismatch switched on, one draw each
+   * - pulse excess
+     - one discriminator driven with the model's 1000 e- pulse shape,
+       bisected on its amplitude
+
+5.2 Equations
+-------------
+
+The static charge gain is G_0 = 1/C_F x 1/(1 + C_T/(A_0 C_F)) with
+C_T = C_det + C_in + C_F. The pulse response integrates the input node,
+(C_d + C_F) dv_in/dt - C_F dv_out/dt = -i_det + i_f, an amplifier of one
+pole whose gain-bandwidth product follows the output level and whose drive
+follows the exponential of the input device, and the pair, whose tail lags
+``out`` by tau_p and whose current into ``in`` saturates at I_f when Mb is
+cut off. The ballistic deficit is the peak of a small pulse over G_0 Q.
+The model's gain is the slope of its peaks over the pulse bench's charges,
+fitted as the bench fits the transistors.
+
+The ENC is the integral of (S_0 + S_1 I_leak + (2 pi f C_T)^2 (S_w + K_f/f))
+times the squared magnitude of Z over frequency, divided by the peak per electron at 1000 e-, with the
+small-signal transimpedance Z = 1/(g_f/(1 + s tau_p) + s C_F + s C_T/A(s)).
+The untrimmed dispersion is the baseline and discriminator offsets in
+quadrature over the gain. The trimmed dispersion follows a normal offset
+through the choice of the code nearest 1000 e- among the sixteen code
+thresholds, each the charge whose peak reaches its trip point plus the pulse
+excess. The detection efficiency is
+epsilon(Q) = 1/2 erfc((Q_thr - Q)/(sqrt 2 sigma)), with sigma the ENC and the
+trimmed dispersion in quadrature, so that 50 % falls at Q_thr and 99 % at
+Q_thr + 2.33 sigma.
+
+5.3 Agreement with the transistors
+----------------------------------
+
+The model is compared with the transistors on the charge gain, the row
+``model_gain`` (at most 5 %), and on the other figures as printed by the
+same bench. The table lists the model bench's figures at each corner.
+
+.. include:: datasheet_model.rst
+
+The model follows the transistors' small-signal pulse to within 1 % and
+their ENC to within 3 %. Its trimmed dispersion at tt (31.1 e-) and its
+threshold at code 8 (978 e-) lie near the threshold bench's 31.7 e- and the
+988 e- of the behaviour runs. It reproduces only about half of the growth of
+the amplitude per electron from 200 to 2000 e- (section 1.23 of the design
+notes), so the gain row is missed at ff_cold (5.16 %) and stays on the
+pending list.
+
+6. Typical curves
+=================
+
+The figures below come from transistor runs of the whole channel and from
+the model.
+
+.. include:: curves.rst
+
+7. Behaviour outside the specification rows
+===========================================
+
+The following figures come from ``make behaviour`` on revision b98a9e7 and
+from the curve runs of ``make plots`` on revision 44a3b90, at trim code 8
+and the bench's global threshold, on nominal devices. Their sources are the
+extracted core with the discriminator and the trim DAC as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Behaviour
+     - Figure
+     - Corners
+   * - Charge threshold at ``vth - vref`` = 40 mV, 0 nA
+     - 988 e- at tt, 801 to 1223 e- over the corners
+     - all five
+   * - Charge threshold at 10 nA
+     - 957 e- at tt, 777 to 1168 e-
+     - all five
+   * - Step of +5 mV on ``vdd``, 1 ns edge
+     - +87 mV at ``out`` at tt, 1720 to 1790 e- input-referred, ``hit`` fires
+     - all five
+   * - Step of -5 mV on ``vdd``
+     - -82 mV at tt, 1530 to 1720 e-, no hit
+     - all five
+   * - Largest leakage step without a false hit, 1 ns edge
+     - 0.98 nA at tt, 0.92 nA at ss_hot
+     - tt, ss_hot, ff_cold
+   * - Double-pulse resolution, 1500 e- after 20000 e-
+     - 1.66 us, 1.85 us at ss_cold
+     - all five
+   * - Peak at 20000 e-
+     - 871 mV, 16 % under the line of 1000 e-
+     - tt
+   * - Time over threshold
+     - 19 ns at 1000 e-, 1.58 us at 20000 e-
+     - tt
+   * - Time walk
+     - 108 ns at 1000 e-, 34 ns at 20000 e-
+     - tt
+
+A fast step of the supply is seen as a charge. A step of +5 mV gives about
+1700 e-, above the threshold, at every corner, close to the 1560 e- that
+5 mV on the 50 fF sensor holds, which points to ``in`` following the
+supply through the input device (not isolated in a run). The
+supply of a matrix must therefore be filtered, or the input referenced to a
+quiet rail. A step of leakage faster than the leakage loop (under 4 kHz)
+appears in the same way, and 1 nA in 1 ns fires ``hit`` before the loop
+pulls ``out`` back. Code 0 trips 2.8 mV below the baseline at tt, so the
+global threshold must place the trimmed codes above it.
+
+8. Layout
+=========
+
+The core is drawn by ``layout/core.py`` (gdstk) and measures 66.2 x 58.0 um.
+The input device has four fingers. The pair Ma/Mb is placed ABBA with its
+own dummies, the mirror units are interleaved in one row with dummies at
+both ends, and the load reference sits in the middle of the load units.
+C_F sits beside the input device over grounded substrate. The extracted
+wiring is 0.19 fF between ``in`` and ``out`` outside C_F, 2.68 fF from
+``in`` to other nets, 5.82 fF on ``out`` and 1.68 fF on the pair's tail
+(``make budget`` on revision 7aa672b). The core passed DRC (KLayout and
+Magic) with no error and matched in LVS (``signoff run signoff/core.toml``).
+
+.. figure:: core_layout.png
+
+   The drawn core, made by ``make layout-plot`` from ``build/gds/core.gds``.
+
+9. Changes from the 65 nm front end
+===================================
+
+The channel ports a low-power 65 nm front end, and three changes follow
+from SKY130.
+
+The supply is 1.8 V. The cascoded amplifier, the pair and the compensation
+source share it, so the compensation source keeps 0.57 V above saturation
+and the pair device 0.24 V at the worst corner (rows
+``compensation_headroom`` and ``pair_headroom``), and the output swings
+about 850 mV above the baseline before it compresses.
+
+The feedback capacitor is one drawable 1 x 1 um MIM unit of 2.65 fF, with
+0.19 fF of wiring beside it. A smaller unit is not drawable, so the charge
+gain is set by C_F at about 52 uV/e- at tt, and a 20000 e- pulse reaches
+the top of the swing.
+
+SKY130's PMOS devices have a subthreshold slope factor of about 2.2 and a
+higher flicker noise. The input device therefore reaches only about 16 /V
+of gm/ID and the compensation source stays noisy. The ENC at 50 fF and
+10 nA is 116 e- at tt and 134 e- at ss_hot, above the 80 e- aimed at in the
+stretch row. Its largest terms are the leakage shot noise and the
+compensation source (section 1.9 of the design notes).

@@ -28,6 +28,11 @@ source.
                                                  └───────────────┘
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics
+with the run behind each figure, the model and its agreement with the
+transistors, the typical curves, the behaviour outside the specification's
+rows and the layout.
+
 ## Ports
 
 The channel subcircuit `channel` in `circuits/channel.sp` has the following
@@ -54,7 +59,9 @@ the references, and drive `vref`, `vth` and the trim bits through 10 kOhm.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/catchpulse.toml`
-and one of `signoff run signoff/core.toml` on revision 0269f9d. The core
+and one of `signoff run signoff/core.toml` on revision 44a3b90, in `.ci/run`
+on a fresh clone. The rows other than the model's gave the same figures on
+revision 0269f9d. The core
 (amplifier and transconductor feedback) is drawn by `layout/core.py` and
 simulated from its extracted netlist (capacitance only). The discriminator
 and the trim DAC are not drawn yet and are simulated as schematics with
@@ -82,7 +89,7 @@ where the row applies, and the corner where it occurs.
 | Baseline settling after power-up | at most 5000 us | 904 us | ss_cold, 0 nA | extracted core |
 | Compensation source above saturation | at least 0.1 V | 0.57 V | ff_hot, 10 nA | extracted core |
 | Pair device Ma above saturation | at least 0.1 V | 0.24 V | ss_cold, 10 nA | extracted core |
-| Model against transistors, charge gain | at most 5 % | not built | | pending |
+| Model against transistors, charge gain | at most 5 % | 5.16 %, missed (3.13 at tt) | ff_cold | model against extracted core |
 
 The sign-off's own table labels the channel's rows "met on the schematic".
 They were simulated with the extracted core: the gain at tt (52.1 uV/e-)
@@ -98,8 +105,9 @@ between `in` and `out` outside C_F, `make budget` on revision 7aa672b). The
 mismatch rows under stability use 10 samples at tt, ff_cold and ss_cold.
 
 The core's configuration closes on `SIGNOFF PASS`. The channel's closes on
-`SIGNOFF OPEN`, because the model row and the parts not built yet (the
-model and its planted fault) stand in `signoff/pending`. The channel is not
+`SIGNOFF OPEN`, because the model row is missed at ff_cold and stands in
+`signoff/pending` with three recorded attempts (design notes, section 1.23).
+The channel is not
 signed off until its verdict is `SIGNOFF PASS`.
 
 ## Running it
@@ -125,6 +133,8 @@ Further targets serve design work and are not part of CI.
 | `make budget` | extraction of the drawn core against its capacitance budget |
 | `make crossings` | the shortest benches at the crossings of the operating ranges, written to `doc/crossings.rst` |
 | `make plots` | datasheet curves from transistor runs (pulse shapes, peak, time over threshold, trim), written to `doc/` with `doc/curves.rst` |
+| `make model-records` | the model's long records (efficiency 0 to 3000 e-, ENC against leakage and detector capacitance, time over threshold) as CSV files in `build/model-records/` |
+| `make datasheet` | the datasheet's tables of characteristics and model figures from the last `make test`, in `doc/` |
 | `make behaviour` | supply and leakage steps, double-pulse resolution and charge thresholds of the whole channel, written to `doc/behaviour.rst` |
 | `make stability-compare` | phase margins of the stability bench against double injection, on the schematic |
 | `make gmid` | the gm/ID tables in `gmid/`, from ngspice sweeps |
@@ -146,9 +156,9 @@ The table below lists where each part lives.
 | `circuits/` | one hand-written SPICE subcircuit a block: csa, feedback, core, discriminator, trim_dac, channel |
 | `layout/` | gdstk script of the core and its plot |
 | `benches/` | ngspice decks of the benches and their shared fixture |
-| `catchpulse/` | gm/ID extraction, pulse trains, measurements, bench post-processing, threshold search, extraction budget, crossings report |
+| `catchpulse/` | gm/ID extraction, pulse trains, measurements, bench post-processing, threshold search, the model and its bench, extraction budget, crossings, curves, behaviour and datasheet reports |
 | `gmid/` | generated gm/ID tables |
 | `signoff/` | sign-off configurations of the channel and of the drawn core, locked limits and the pending list |
 | `crossings/` | configuration of the crossings run, kept out of `signoff/` so that CI does not run it |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review findings, design notes, crossings and the core's layout plot |
+| `doc/` | the datasheet, its curves and tables, design review findings, design notes, crossings and behaviour reports |
