@@ -179,9 +179,8 @@ def response(p, charges_e, stop, step=STEP):
 
     k is gm/ID of the input device, whose current grows as an exponential
     of the dip at `in`. Only Mb of the pair drives `in`, so the discharge
-    saturates at I_f when Mb is cut off. The gain-bandwidth product rises with the output level
-    because the load capacitance at `out` falls, which the AC runs at raised
-    baselines show.
+    saturates at I_f when Mb is cut off. The gain-bandwidth product rises
+    with the output level, as the AC runs at raised baselines show.
     """
     charges = np.atleast_1d(np.asarray(charges_e, float))
     c_d = p.c_det + p.c_in

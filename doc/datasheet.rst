@@ -286,6 +286,16 @@ the amplitude per electron from 200 to 2000 e- (section 1.23 of the design
 notes), so the gain row is missed at ff_cold (5.16 %) and stays on the
 pending list.
 
+5.4 Planted fault
+-----------------
+
+The sign-off applies a deliberate slip to a copy of the trim DAC, the gates
+of the top bit's two steering switches swapped, and requires the row
+``hit_typical`` to fail. Code 8 then trips 3.3 mV below the baseline. In the
+model bench at tt the model's threshold at code 8 moves from 978 e- to
+53 e-, and its trim range from 1712 e- to -106 e-, because the codes no
+longer rise in order. The sign-off on revision 44a3b90 caught it.
+
 6. Typical curves
 =================
 

@@ -360,7 +360,10 @@ transistors, the wrong way. A charge balance of the input node at tt, with
 sense sources on C_F and on the input device's gates, leaves about 8 % of a
 2000 e- pulse at the peak that neither the MIM device, the wiring nor the
 change of Mb's current accounts for, and 4.6 % of a 200 e- pulse. Its source
-was not found. Attempts 2 and 3 are kept in the bench. The row is met at
+was not found. A likely one, not yet tried in the model, is the capacitance
+between the tail and ``in`` through Mb (about 0.7 fF would carry it), since
+the transistors' tail follows ``out`` with about 0.46 of its swing at
+2000 e- against 0.31 in the model's linear lag. Attempts 2 and 3 are kept in the bench. The row is met at
 tt, ss_hot, ss_cold and ff_hot (3.2, 1.9, 2.4 and 3.2 % after attempt 1)
 and stays on the pending list at ff_cold, where its best figure is 5.2 %.
 

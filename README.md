@@ -107,8 +107,9 @@ mismatch rows under stability use 10 samples at tt, ff_cold and ss_cold.
 The core's configuration closes on `SIGNOFF PASS`. The channel's closes on
 `SIGNOFF OPEN`, because the model row is missed at ff_cold and stands in
 `signoff/pending` with three recorded attempts (design notes, section 1.23).
-The channel is not
-signed off until its verdict is `SIGNOFF PASS`.
+The channel is not signed off until its verdict is `SIGNOFF PASS`. The
+model's other figures, its planted fault and the channel's behaviour
+outside the rows are in the datasheet.
 
 ## Running it
 
