@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import argparse
 import math
 import os
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from catchpulse import measure, schedule
-from catchpulse.post import FigureError, read_record, run_folder, show
+from catchpulse.post import FigureError, command_line, read_record
 
 # ------------------------------------------------------------------------------
 # Records and settings
@@ -265,24 +264,7 @@ BENCHES = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m catchpulse.curves")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    arguments = parser.parse_args(argv)
-    try:
-        figures = BENCHES[arguments.bench](run_folder())
-    except FigureError as error:
-        show(error.figures)
-        print(f"curves {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    except (OSError, ValueError) as error:
-        print(f"curves {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    if not all(math.isfinite(value) for value in figures.values()):
-        print(f"curves {arguments.bench}: a figure is not finite: {figures}", file=sys.stderr)
-        return 1
-    show(figures)
-    return 0
-
+    return command_line(BENCHES, "curves", argv)
 
 if __name__ == "__main__":
     sys.exit(main())

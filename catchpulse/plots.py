@@ -42,6 +42,7 @@ MODEL = "model"
 NOISE = "noise"
 DETECTOR = "detector"
 SAMPLES = "threshold"
+DETECTOR_FF = (50, 75, 100)    # the capacitances of the model_detector bench
 
 SIZE_INCHES = (6.4, 4.2)
 DPI = 100
@@ -218,13 +219,9 @@ def enc_records(records):
     if not leak_runs:
         raise FileNotFoundError(f"{folder}: no runs of the noise bench")
     detector_log = Path(records) / DETECTOR / "spec" / "model_detector" / "tt" / "command.log"
-    detector_runs = {}
-    names = {float(name.split("_")[2][:-1]) * 1e-15: name for name in
-             (f"enc_transistor_{value}f_e" for value in (50, 75, 100))}
+    names = {femtofarads * 1e-15: f"enc_transistor_{femtofarads}f_e" for femtofarads in DETECTOR_FF}
     found = measure.read_printed(detector_log, list(names.values()))
-    for capacitance, name in names.items():
-        detector_runs[capacitance] = found[name]
-    return p, leak_runs, detector_runs
+    return p, leak_runs, {capacitance: found[name] for capacitance, name in names.items()}
 
 
 def enc_vs_leakage(records):

@@ -315,26 +315,30 @@ def show(figures):
             print(f"{name} = {value:.9g}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m catchpulse.post")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def command_line(benches, name, argv=None):
+    """Run one post-processing function of a table on $SIGNOFF_DIR and print its figures."""
+    parser = argparse.ArgumentParser(prog=f"python -m catchpulse.{name}")
+    parser.add_argument("bench", choices=sorted(benches))
     arguments = parser.parse_args(argv)
     try:
-        figures = BENCHES[arguments.bench](run_folder())
+        figures = benches[arguments.bench](run_folder())
     except FigureError as error:
         show(error.figures)
-        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        print(f"{name} {arguments.bench}: {error}", file=sys.stderr)
         return 1
     except (OSError, ValueError) as error:
-        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        print(f"{name} {arguments.bench}: {error}", file=sys.stderr)
         return 1
     for value in figures.values():
         if not math.isfinite(value):
-            print(f"post {arguments.bench}: a figure is not finite: {figures}", file=sys.stderr)
+            print(f"{name} {arguments.bench}: a figure is not finite: {figures}", file=sys.stderr)
             return 1
     show(figures)
     return 0
 
+
+def main(argv=None):
+    return command_line(BENCHES, "post", argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from catchpulse import curves, plots, schedule, trim_curve
-from wrdata import write_wrdata
+from wrdata import run_main, write_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -85,13 +85,7 @@ def write_shape(folder, scale=1.0):
 def run_post(bench, folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    code = curves.main([bench])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return run_main(curves.main, [bench], capsys)
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from catchpulse import post, schedule
-from wrdata import write_wrdata
+from wrdata import run_main, write_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -28,13 +28,7 @@ def run_post(bench, folder, monkeypatch, capsys, **environment):
         monkeypatch.delenv(name, raising=False)
     for name, value in environment.items():
         monkeypatch.setenv(name, str(value))
-    code = post.main([bench])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return run_main(post.main, [bench], capsys)
 
 
 def shaped(time, pulses, tau, baselines):

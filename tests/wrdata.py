@@ -1,5 +1,5 @@
 # ==============================================================================
-# wrdata.py  ngspice wrdata files for the tests
+# wrdata.py  ngspice records and printed figures for the tests
 # ==============================================================================
 
 from pathlib import Path
@@ -22,3 +22,14 @@ def write_wrdata(path, columns, digits=9):
     for row in np.array(table).T:
         lines.append(" " + "".join(f"{value: .{digits}e} " for value in row))
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_main(main, argv, capsys):
+    """Exit code, printed 'name = number' figures and standard error of a command's main."""
+    code = main(argv)
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
