@@ -26,6 +26,7 @@ K_B = measure.BOLTZMANN
 
 STEP = 0.1e-9                 # integration step of the pulse response, s
 STEP_SHARE = 0.2              # largest step over the fastest time constant
+EXPONENT_LIMIT = 40.0         # cap of Ma's exponent, far above any pulse
 PEAK_SPAN = 1e-6              # the peak lies well inside this after the pulse
 PEAK_CURVE = (10.0, 10000.0, 400)
 SMALL_CHARGE = 10.0
@@ -52,7 +53,10 @@ class Parameters:
     g_m: float                 # input device transconductance, S
     input_slope: float         # gm/ID of the input device, 1/V
     g_f: float                 # small-signal transconductance of the pair into in, S
-    tau_p: float               # time constant of the pair's tail node, s
+    c_tail: float              # capacitance of the pair's tail over the slope factor, F
+    c_out_tail: float          # capacitance from out onto the tail (Ma's gate), F
+    c_couple: float            # charge that the rising tail draws from in per volt, F
+    couple_exponent: float     # fall of that coupling with Mb's current, C_u (i_b/I_f)^gamma
     i_f: float                 # discharge current of the saturated pair, A
     swing: float               # highest output above the baseline, V
     s_par_0: float             # parallel current noise density at zero leakage, A^2/Hz
@@ -63,6 +67,11 @@ class Parameters:
     pulse_excess_v: float      # extra peak that a pulse needs over the DC trip, V
     sigma_baseline_v: float    # baseline offset, rms, V
     sigma_discriminator_v: float   # discriminator offset at the middle code, rms, V
+
+    @property
+    def tau_p(self):
+        """tau_p = C_t / (4 g_f), the small-signal pole of the pair's tail."""
+        return self.c_tail / (4 * self.g_f)
 
     @property
     def c_total(self):
@@ -118,9 +127,10 @@ def load(path):
 
 
 def check(parameters, where="parameters"):
-    positive = ["c_f", "c_det", "c_in", "a_0", "g_m", "input_slope", "g_f", "tau_p", "i_f", "swing", "s_white"]
+    positive = ["c_f", "c_det", "c_in", "a_0", "g_m", "input_slope", "g_f", "c_tail", "i_f", "swing", "s_white"]
     bad = [name for name in positive if not getattr(parameters, name) > 0]
-    bad += [name for name in ("s_par_0", "s_par_slope", "k_flicker", "sigma_baseline_v",
+    bad += [name for name in ("c_out_tail", "c_couple", "couple_exponent", "s_par_0", "s_par_slope",
+                              "k_flicker", "sigma_baseline_v",
                               "sigma_discriminator_v") if getattr(parameters, name) < 0]
     if bad:
         raise ValueError(f"{where}: {', '.join(bad)} out of range")
@@ -172,15 +182,22 @@ def detector_current(time, charges_e):
 def response(p, charges_e, stop, step=STEP):
     """Output above the baseline against time for each charge.
 
-    Input node:  (C_d + C_F) dv_in/dt - C_F dv_out/dt = -i_det + i_f
+    Input node:  (C_d + C_F) dv_in/dt - C_F dv_out/dt = -i_det + i_f - C_u (i_b/I_f)^gamma du/dt
     Amplifier:   dv_out/dt = 2 pi GBW(v_out) ((e^(-k v_in) - 1)/k - v_out/A_0), held at the swing
-    Pair tail:   tau_p dv_t/dt = v_out/2 - v_t
-    Pair:        i_f = I_f (1 - exp(-v_t/(n U_T))),  n U_T = I_f/(2 g_f)
+    Pair tail:   C_t du/dt = C_ot dv_out/dt + i_a + i_b - 2 I_f
+    Pair:        i_a = I_f e^((v_out - u)/(n U_T)),  i_b = I_f e^(-u/(n U_T)),  i_f = I_f - i_b,
+                 n U_T = I_f/(2 g_f)
 
     k is gm/ID of the input device, whose current grows as an exponential
-    of the dip at `in`. Only Mb of the pair drives `in`, so the discharge
-    saturates at I_f when Mb is cut off. The gain-bandwidth product rises
-    with the output level, as the AC runs at raised baselines show.
+    of the dip at `in`. The gain-bandwidth product rises with the output
+    level, as the AC runs at raised baselines show. u is the rise of the
+    pair's tail times the slope factor n, so that it settles at v_out/2 for
+    a small pulse. Ma, whose gate is `out`, charges the tail, and Ma's gate
+    capacitance lifts it at once by C_ot/C_t of a fast step. Only Mb drives
+    `in`, so the discharge saturates at I_f when the tail cuts Mb off. The
+    rising tail also draws charge out of `in` through Mb, a transcapacitance
+    of the device that fades as Mb's current falls. That charge adds to the
+    detector's and raises the gain of large pulses.
     """
     charges = np.atleast_1d(np.asarray(charges_e, float))
     c_d = p.c_det + p.c_in
@@ -190,14 +207,16 @@ def response(p, charges_e, stop, step=STEP):
     slope = p.i_f / (2 * p.g_f)
     levels, gbw = np.array(p.gbw_levels), np.array(p.gbw)
 
-    def derivative(time, v_in, v_out, v_t):
+    def derivative(time, v_in, v_out, u):
         drive = np.expm1(-p.input_slope * v_in) / p.input_slope
         d_out = 2 * math.pi * np.interp(v_out, levels, gbw) * (drive - v_out / p.a_0)
         d_out = np.where((v_out >= p.swing) & (d_out > 0), 0.0, d_out)
-        i_f = p.i_f * (1 - np.exp(-v_t / slope))
-        d_in = (-detector_current(time, charges) + i_f + p.c_f * d_out) / (c_d + p.c_f)
-        d_t = (v_out / 2 - v_t) / p.tau_p
-        return np.array([d_in, d_out, d_t])
+        i_a = p.i_f * np.exp(np.minimum((v_out - u) / slope, EXPONENT_LIMIT))
+        i_b = p.i_f * np.exp(-u / slope)
+        d_u = (p.c_out_tail * d_out + i_a + i_b - 2 * p.i_f) / p.c_tail
+        coupling = p.c_couple * (i_b / p.i_f) ** p.couple_exponent * d_u
+        d_in = (-detector_current(time, charges) + (p.i_f - i_b) - coupling + p.c_f * d_out) / (c_d + p.c_f)
+        return np.array([d_in, d_out, d_u])
 
     count = int(round(stop / step))
     state = np.zeros((3, charges.size))
@@ -212,6 +231,8 @@ def response(p, charges_e, stop, step=STEP):
         state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         state[1] = np.minimum(state[1], p.swing)
         out[index + 1] = state[1]
+    if not np.all(np.isfinite(out)):
+        raise ValueError(f"the pulse response diverges with a step of {step:.3g} s")
     return np.arange(count + 1) * step, out
 
 
@@ -230,8 +251,8 @@ def peak_curve(p):
 def ballistic_deficit(p, charge_e=SMALL_CHARGE):
     """Peak of a small pulse over G_0 Q: the charge that the pair removes during the rise.
 
-    The pair's tail lags the output by tau_p, so the deficit is smaller than
-    the two-pole figure x^(x/(1-x)), x = tau_r/tau_f, and the response rings
+    The pair's tail lags the output, so the deficit is smaller than the
+    two-pole figure x^(x/(1-x)), x = tau_r/tau_f, and the response rings
     below the baseline.
     """
     return peaks(p, [charge_e])[0] / (static_gain(p) * charge_e * Q_E)
@@ -300,11 +321,16 @@ def series_noise(p, frequency):
     return p.s_white + p.k_flicker / frequency
 
 
+def pair_admittance(p, s):
+    """Y_p(s) = (2 g_f - s C_u)(2 g_f + s C_ot) / (4 g_f + s C_t): current into in per volt of out."""
+    return (2 * p.g_f - s * p.c_couple) * (2 * p.g_f + s * p.c_out_tail) / (4 * p.g_f + s * p.c_tail)
+
+
 def transimpedance(p, frequency):
-    """Z(s) = 1 / (g_f/(1 + s tau_p) + s C_F + s C_T/A(s)),  A(s) = A_0/(1 + s A_0/(2 pi GBW))."""
+    """Z(s) = 1 / (Y_p(s) + s C_F + s C_T/A(s)),  A(s) = A_0/(1 + s A_0/(2 pi GBW))."""
     s = 2j * math.pi * np.asarray(frequency, float)
     amplifier = p.a_0 / (1 + s * p.a_0 / (2 * math.pi * p.gbw[0]))
-    return 1 / (p.g_f / (1 + s * p.tau_p) + s * p.c_f + s * p.c_total / amplifier)
+    return 1 / (pair_admittance(p, s) + s * p.c_f + s * p.c_total / amplifier)
 
 
 def enc(p, leakage, gain_charge_e=1000, frequency=NOISE_GRID):

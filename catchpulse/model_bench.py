@@ -43,7 +43,14 @@ GAIN_BAND = (1e2, 3e2)
 GBW_BAND = (1e6, 1e8)
 INPUT_BAND = (3e7, 3e8)
 PAIR_BAND = (1e4, 1e5)
-PAIR_POLE_BAND = (3e5, 3e6)
+PAIR_FIT_BAND = (3e5, 3e7)
+PAIR_FIT_ERROR = 0.05
+
+# Mb alone, its source stepped up from well below its rest point
+PAIR_SOURCE_SPAN = (0.7, 0.05)
+PAIR_SOURCE_STEP = 0.01
+PAIR_CURRENT_SPAN = 20.0
+PAIR_POINTS = 5
 
 NOISE_POINTS = "dec 20 1 1g"
 NOISE_FIT_BAND = (1e4, 3e7)
@@ -70,6 +77,7 @@ CELL_LIBRARY = threshold.CELL_LIBRARY
 LOAD_CELL = threshold.LOAD_CELL
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 INPUT_DEVICE = "sky130_fd_pr__pfet_01v8"
+PAIR_DEVICE = "sky130_fd_pr__nfet_01v8"
 
 ERROR = threshold.ERROR
 
@@ -161,7 +169,11 @@ def parse_number(text):
 
 
 def core_devices(netlist):
-    """The feedback MIM unit, the wiring between in and out, and the input device's fingers."""
+    """The feedback MIM unit, the wiring between in and out, the input device's and Mb's fingers.
+
+    Mb is the pair's device with its gate on vref and its drain on in; each
+    of its fingers comes as (nodes, parameters).
+    """
     cells = subcircuits(Path(netlist).read_text(errors="replace"))
     if "core" not in cells:
         raise BenchError(f"{netlist}: no .subckt core")
@@ -178,7 +190,11 @@ def core_devices(netlist):
               if name == INPUT_DEVICE and nodes[1] == "in"]
     if not inputs:
         raise BenchError(f"{netlist}: no {INPUT_DEVICE} with its gate on in")
-    return mims[0][1], wiring, inputs
+    pair = [(nodes, parameters) for path, name, nodes, parameters in devices
+            if name == PAIR_DEVICE and nodes[1] == "vref" and "in" in (nodes[0], nodes[2])]
+    if not pair:
+        raise BenchError(f"{netlist}: no {PAIR_DEVICE} with its gate on vref and its drain on in")
+    return mims[0][1], wiring, inputs, pair
 
 
 # ------------------------------------------------------------------------------
@@ -265,19 +281,19 @@ def feedback_capacitance(setting, mim, wiring):
 # Amplifier and pair, small signal
 # ------------------------------------------------------------------------------
 
-def amplifier(setting, inputs, c_f):
-    """Open-loop gain, gain-bandwidth product at raised baselines, C_in, g_f and the pair pole.
+def amplifier(setting, inputs, c_f, pair):
+    """Open-loop gain, gain-bandwidth product at raised baselines, C_d and the operating point.
 
-    A current into `in` gives A = -v_out/v_in and the admittance of `in`;
-    Y - jw C_F (1 + A) leaves jw C_d + g_f(w) A. C_d is read where A is
-    small and g_f where it is large. vref is raised to lift the baseline,
-    while vth stays at its operating value.
+    A current into `in` gives A = -v_out/v_in and the admittance Y of `in`;
+    Y - jw C_F (1 + A) - Y_p A leaves jw C_d, with Y_p the pair's admittance
+    from the feedback run on the same frequencies. vref is raised to lift
+    the baseline, while vth stays at its operating value.
     """
     operating_vth = VREF + VTHOFF
     gm = " ".join(f"@{device}[gm]" for device in inputs)
     current = " ".join(f"@{device}[id]" for device in inputs)
     body = ["op", f"let gm_in = {gm.replace(' ', ' + ')}", f"let id_in = {current.replace(' ', ' + ')}",
-            "print gm_in id_in"]
+            "let v_in = v(in)", "print gm_in id_in v_in"]
     for index, level in enumerate(GBW_LEVELS):
         if index:
             body += [f"alterparam vref={VREF + level!r}", f"alterparam vthoff={operating_vth - VREF - level!r}",
@@ -287,18 +303,22 @@ def amplifier(setting, inputs, c_f):
         CONTROL.format(body="\n".join(body))
     outputs = [f"amplifier_{index}.txt" for index in range(len(GBW_LEVELS))]
     lines = run_deck(setting, "amplifier", text, outputs)
-    operating = printed(lines, ["gm_in", "id_in"], "amplifier")
+    operating = printed(lines, ["gm_in", "id_in", "v_in"], "amplifier")
 
     gbw, fits = [], []
     for output in outputs:
         data = measure.read_wrdata(setting.folder / output, ["frequency", "v(in)", "v(out)"])
-        fit = small_signal(data["frequency"].real, data["v(in)"], data["v(out)"], c_f)
+        frequency = data["frequency"].real
+        if frequency.shape != pair[0].shape or not np.allclose(frequency, pair[0], rtol=1e-9):
+            raise BenchError(f"{output}: its frequencies are not those of the feedback run")
+        fit = small_signal(frequency, data["v(in)"], data["v(out)"], c_f, pair[1])
         fits.append(fit)
         gbw.append(fit["gbw"])
     result = dict(fits[0])
     result["gbw"] = tuple(gbw)
     result["g_m"] = abs(operating["gm_in"])
     result["input_slope"] = abs(operating["gm_in"] / operating["id_in"])
+    result["v_in"] = operating["v_in"]
     return result
 
 
@@ -309,23 +329,113 @@ def band(frequency, limits):
     return inside
 
 
-def small_signal(frequency, v_in, v_out, c_f):
+def small_signal(frequency, v_in, v_out, c_f, pair):
+    """A_0, GBW and C_d of the closed channel, with the pair's admittance Y_p taken out."""
     omega = 2 * np.pi * frequency
     gain = -v_out / v_in
-    admittance = 1 / v_in - 1j * omega * c_f * (1 + gain)
-    c_d = float(np.median((admittance.imag / omega)[band(frequency, INPUT_BAND)]))
-    pair = (admittance - 1j * omega * c_d) / gain
-    g_f = float(np.median(pair.real[band(frequency, PAIR_BAND)]))
-    # g_f / g(w) - 1 = jw tau_p for one pole
-    lag = g_f / pair[band(frequency, PAIR_POLE_BAND)] - 1
-    tau_p = float(np.median(lag.imag / omega[band(frequency, PAIR_POLE_BAND)]))
+    admittance = 1 / v_in - 1j * omega * c_f * (1 + gain) - pair * gain
     return {
         "a_0": float(np.median(np.abs(gain[band(frequency, GAIN_BAND)]))),
         "gbw": float(np.median((np.abs(gain) * frequency)[band(frequency, GBW_BAND)])),
-        "c_d": c_d,
-        "g_f": g_f,
-        "tau_p": tau_p,
+        "c_d": float(np.median((admittance.imag / omega)[band(frequency, INPUT_BAND)])),
     }
+
+
+# ------------------------------------------------------------------------------
+# Feedback pair
+# ------------------------------------------------------------------------------
+
+def feedback(setting):
+    """Current into `in` per volt of `out`, with `in` held and `out` driven, both through 1 F.
+
+    The farads hold the nodes only in AC, so the operating point is the
+    channel's own.
+    """
+    body = ["op", f"ac {AC_POINTS}", "wrdata feedback.txt i(vhold) v(out)"]
+    text = preamble(setting, "feedback pair, in held and out driven") + \
+        "Vhold in hold 0\nChold hold 0 1\nCdrive out drive 1\nVdrive drive 0 dc 0 ac 1\n" + \
+        CONTROL.format(body="\n".join(body))
+    run_deck(setting, "feedback", text, ["feedback.txt"])
+    data = measure.read_wrdata(setting.folder / "feedback.txt", ["frequency", "i(vhold)", "v(out)"])
+    return data["frequency"].real, data["i(vhold)"] / data["v(out)"]
+
+
+def fit_pair(frequency, admittance, c_f):
+    """g_f, C_t, C_ot and C_u from Y_p = Y - jw C_F = (2 g_f - jw C_u)(2 g_f + jw C_ot)/(4 g_f + jw C_t).
+
+    g_f is the real part below the tail's pole. Multiplied out, the rest is
+    linear in C_t, D = C_ot - C_u and E = C_u C_ot:
+    jw C_t Y_p - 2 jw g_f D - w^2 E = 4 g_f (g_f - Y_p), solved by least
+    squares in relative error; C_u and C_ot are the roots of D and E.
+    """
+    omega = 2 * np.pi * frequency
+    pair = admittance - 1j * omega * c_f
+    g_f = float(np.median(pair.real[band(frequency, PAIR_BAND)]))
+    if not g_f > 0:
+        raise BenchError(f"the pair's transconductance {g_f:.3g} S is not positive")
+    inside = band(frequency, PAIR_FIT_BAND)
+    w, y = omega[inside], pair[inside]
+    unit = 1e-15
+    columns = np.column_stack([1j * w * y * unit, -2j * w * g_f * unit, -(w * unit) ** 2 + 0j])
+    target = 4 * g_f * (g_f - y)
+    scale = 1 / np.abs(y)
+    rows = np.concatenate([columns.real, columns.imag]) * np.concatenate([scale, scale])[:, None]
+    (c_tail, difference, product), *_ = np.linalg.lstsq(
+        rows, np.concatenate([target.real, target.imag]) * np.concatenate([scale, scale]), rcond=None)
+    c_tail, difference, product = c_tail * unit, difference * unit, product * unit ** 2
+    if not c_tail > 0 or product < 0:
+        raise BenchError(f"the pair fit gives C_t = {c_tail:.3g} F and C_u C_ot = {product:.3g} F^2")
+    c_couple = (math.sqrt(difference ** 2 + 4 * product) - difference) / 2
+    c_out_tail = difference + c_couple
+    model_pair = (2 * g_f - 1j * w * c_couple) * (2 * g_f + 1j * w * c_out_tail) / (4 * g_f + 1j * w * c_tail)
+    error = float(np.max(np.abs(model_pair - y) / np.abs(y)))
+    if error > PAIR_FIT_ERROR:
+        raise BenchError(f"the pair's admittance departs from its fit by {error:.1%}")
+    return {"g_f": g_f, "c_tail": c_tail, "c_out_tail": c_out_tail, "c_couple": c_couple,
+            "pair": pair, "error": error}
+
+
+def pair_sweep(setting, fingers, v_drain):
+    """Drain current and drain-source transcapacitance of Mb alone against its source voltage.
+
+    Mb's fingers sit as drawn, gate on vref, drain at the operating point of
+    `in`, bulk on ground. The transcapacitance is the charge drawn into the
+    drain per volt on the source, from an AC run at each source voltage.
+    """
+    lines = ["* Mb alone, source stepped", f'.include "{setting.header}"', f".param vsource={VREF - 0.5!r}",
+             f"Vd d 0 {v_drain!r}", f"Vg g 0 {VREF!r}", "Vs s 0 dc {vsource} ac 1"]
+    names = {"in": "d", "vref": "g", "vss": "0"}
+    for index, (nodes, parameters) in enumerate(fingers):
+        mapped = [names.get(node, "s") for node in nodes]
+        if mapped[3] != "0" or sorted(mapped[:3]) != ["d", "g", "s"]:
+            raise BenchError(f"Mb finger {index} has nodes {nodes}, not in, vref, its tail and vss")
+        size = " ".join(f"{key}={value}" for key, value in parameters.items())
+        lines.append(f"Xmb{index} {' '.join(mapped)} {PAIR_DEVICE} {size}")
+    high, low = VREF - PAIR_SOURCE_SPAN[0], VREF - PAIR_SOURCE_SPAN[1]
+    count = int(round((low - high) / PAIR_SOURCE_STEP))
+    body = []
+    for index in range(count + 1):
+        body += [f"alterparam vsource={high + index * PAIR_SOURCE_STEP!r}", "reset", "op",
+                 f"let id_{index} = -i(vd)", f"print id_{index}", "ac lin 1 1meg 1meg",
+                 f"let cds_{index} = -imag(i(vd))/(2*pi*1e6)", f"print cds_{index}", "destroy all"]
+    output = run_deck(setting, "pair", "\n".join(lines) + "\n" + CONTROL.format(body="\n".join(body)))
+    values = printed(output, [f"id_{index}" for index in range(count + 1)] +
+                     [f"cds_{index}" for index in range(count + 1)], "pair")
+    return (np.array([values[f"id_{index}"] for index in range(count + 1)]),
+            np.array([values[f"cds_{index}"] for index in range(count + 1)]))
+
+
+def couple_exponent(current, transcapacitance, i_f):
+    """gamma of C(i_b) = C_u (i_b/I_f)^gamma, a line of log C on log i_b from I_f/20 to I_f."""
+    current, transcapacitance = np.asarray(current, float), np.asarray(transcapacitance, float)
+    inside = (current <= i_f) & (current >= i_f / PAIR_CURRENT_SPAN)
+    if np.count_nonzero(inside) < PAIR_POINTS:
+        raise BenchError(f"{np.count_nonzero(inside)} source steps of Mb carry {i_f / PAIR_CURRENT_SPAN:.3g} "
+                         f"to {i_f:.3g} A, fewer than {PAIR_POINTS}")
+    if np.any(transcapacitance[inside] <= 0):
+        raise BenchError("Mb's source draws no charge from its drain")
+    slope, _ = np.polyfit(np.log(current[inside]), np.log(transcapacitance[inside]), 1)
+    return float(slope)
 
 
 # ------------------------------------------------------------------------------
@@ -557,11 +667,14 @@ def gain_error_pct(model_gain, transistor_gain_value):
 def parameters(setting):
     setting.folder.mkdir(parents=True, exist_ok=True)
     (setting.folder / "channel.sp").write_text(threshold.channel_copy(threshold.CHANNEL, setting.netlist))
-    mim, wiring, inputs = core_devices(setting.netlist)
+    mim, wiring, inputs, fingers = core_devices(setting.netlist)
 
     c_f = feedback_capacitance(setting, mim, wiring)
-    small = amplifier(setting, inputs, c_f)
+    frequency, admittance = feedback(setting)
+    pair = fit_pair(frequency, admittance, c_f)
+    small = amplifier(setting, inputs, c_f, (frequency, pair["pair"]))
     large = discharge(setting, c_f)
+    exponent = couple_exponent(*pair_sweep(setting, fingers, small["v_in"]), large["i_f"])
     c_total = small["c_d"] + c_f
     spectra = {ileak: noise(setting, ileak) for ileak in LEAKAGES}
     densities = {ileak: fit_input_noise(frequency, density, c_total)
@@ -575,7 +688,8 @@ def parameters(setting):
     partial = model.Parameters(
         corner=setting.corner, temperature_c=setting.temperature, c_f=c_f, c_det=DETECTOR,
         c_in=small["c_d"] - DETECTOR, a_0=small["a_0"], gbw_levels=GBW_LEVELS, gbw=small["gbw"],
-        g_m=small["g_m"], input_slope=small["input_slope"], g_f=small["g_f"], tau_p=small["tau_p"],
+        g_m=small["g_m"], input_slope=small["input_slope"], g_f=pair["g_f"], c_tail=pair["c_tail"],
+        c_out_tail=pair["c_out_tail"], c_couple=pair["c_couple"], couple_exponent=exponent,
         i_f=large["i_f"], swing=large["swing"],
         s_par_0=dark, s_par_slope=(leak - dark) / LEAKAGES[1],
         s_white=(white_dark + white_leak) / 2, k_flicker=(flicker_dark + flicker_leak) / 2,
@@ -622,6 +736,10 @@ def run(setting):
         "gm_id_input": p.input_slope,
         "gf_ns": p.g_f * 1e9,
         "tau_p_ns": p.tau_p * 1e9,
+        "c_tail_ff": p.c_tail * 1e15,
+        "c_out_tail_ff": p.c_out_tail * 1e15,
+        "c_couple_ff": p.c_couple * 1e15,
+        "couple_exponent": p.couple_exponent,
         "if_na": p.i_f * 1e9,
         "swing_mv": p.swing * 1e3,
         "series_white_nv_rthz": math.sqrt(p.s_white) * 1e9,

@@ -223,8 +223,18 @@ The bench takes each parameter from one block run, as listed below.
    * - A_0, GBW at 11 output levels
      - AC current into ``in`` of the channel, A = -v_out/v_in, with ``vref``
        raised by 0 to 200 mV and ``vth`` held
-   * - C_in, g_f, tau_p
-     - the same run, from the admittance of ``in`` with C_F and A removed
+   * - g_f, C_t, C_ot, C_u
+     - AC current into ``in`` per volt of ``out`` in the channel, ``in`` held
+       and ``out`` driven through 1 F each, fitted as
+       Y_p = (2 g_f - s C_u)(2 g_f + s C_ot)/(4 g_f + s C_t) once C_F is
+       taken out
+   * - C_in
+     - the run of A_0, from the admittance of ``in`` with C_F, A and Y_p
+       taken out
+   * - gamma
+     - Mb's fingers alone, as found in the netlist, with their source stepped:
+       the charge that the source draws from the drain per volt, as a power
+       of the drain current from I_f/20 to I_f
    * - gm and gm/ID of the input device
      - operating point of its fingers, found in the netlist by their gate
    * - I_f, swing
@@ -251,15 +261,18 @@ The static charge gain is G_0 = 1/C_F x 1/(1 + C_T/(A_0 C_F)) with
 C_T = C_det + C_in + C_F. The pulse response integrates the input node,
 (C_d + C_F) dv_in/dt - C_F dv_out/dt = -i_det + i_f, an amplifier of one
 pole whose gain-bandwidth product follows the output level and whose drive
-follows the exponential of the input device, and the pair, whose tail lags
-``out`` by tau_p and whose current into ``in`` saturates at I_f when Mb is
-cut off. The ballistic deficit is the peak of a small pulse over G_0 Q.
+follows the exponential of the input device, and the pair. Its tail is a
+node of capacitance C_t charged by the exponentials of Ma and Mb and lifted
+by C_ot from ``out``; Mb's current into ``in`` saturates at I_f when the
+tail cuts it off, and the rising tail draws the charge
+C_u (i_b/I_f)^gamma per volt out of ``in`` through Mb, which raises the gain
+of large pulses. The ballistic deficit is the peak of a small pulse over G_0 Q.
 The model's gain is the slope of its peaks over the pulse bench's charges,
 fitted as the bench fits the transistors.
 
 The ENC is the integral of (S_0 + S_1 I_leak + (2 pi f C_T)^2 (S_w + K_f/f))
 times the squared magnitude of Z over frequency, divided by the peak per electron at 1000 e-, with the
-small-signal transimpedance Z = 1/(g_f/(1 + s tau_p) + s C_F + s C_T/A(s)).
+small-signal transimpedance Z = 1/(Y_p(s) + s C_F + s C_T/A(s)).
 The untrimmed dispersion is the baseline and discriminator offsets in
 quadrature over the gain. The trimmed dispersion follows a normal offset
 through the choice of the code nearest 1000 e- among the sixteen code

@@ -319,7 +319,7 @@ with 1.7 V, -20 C and low passives. A first run on revision 8e5e2ae, on the
 schematic before the noise work, put the ENC at 144.6 e- at that ff
 crossing.
 
-1.23 The model misses the large-signal gain at ff_cold
+1.23 The model missed the large-signal gain at ff_cold
 ------------------------------------------------------
 
 The model (``catchpulse/model.py``) integrates the node equations of the
@@ -327,11 +327,12 @@ amplifier and the pair over the pulse bench's charges and fits the same line
 as the pulse bench. Its parameters come from the model bench's block runs at
 the corner. The transistors' amplitude per electron grows with the charge
 (60.2 uV/e- at 200 e- against 66.3 at 2000 e- at ff_cold), and the fitted
-slope lies above every single amplitude. The model follows the small-signal
-shape to within 1 % at every corner but reproduces only about half of this
-growth. Three attempts were run with ``signoff sim`` on the model bench at
-ff_cold, the worst corner, on the working tree before the commit that added
-the model.
+slope lies above every single amplitude. The first model followed the
+small-signal shape to within 1 % at every corner but reproduced only about
+half of this growth. Each attempt was run with ``signoff sim`` on the model
+bench at ff_cold, the worst corner, on the working tree; attempts 1 to 3
+before the commit that added the model, attempt 4 before the commit that
+added the tail coupling.
 
 .. list-table::
    :header-rows: 1
@@ -353,19 +354,41 @@ the model.
      - input device as an exponential in weak inversion (gm/ID of 19 /V)
      - 63.40 uV/e-
      - 5.18 %
+   * - 4
+     - tail as a node charged by the exponentials of Ma and Mb and lifted by
+       Ma's gate, and the charge that the rising tail draws from ``in``
+       through Mb
+     - 66.31 uV/e-
+     - 0.84 %
 
-A pair whose tail follows through the exponential of Ma was also tried at tt,
-and it lowered the model's gain from 50.4 to 48.7 uV/e- against 52.1 on
-transistors, the wrong way. A charge balance of the input node at tt, with
-sense sources on C_F and on the input device's gates, leaves about 8 % of a
-2000 e- pulse at the peak that neither the MIM device, the wiring nor the
-change of Mb's current accounts for, and 4.6 % of a 200 e- pulse. Its source
-was not found. A likely one, not yet tried in the model, is the capacitance
-between the tail and ``in`` through Mb (about 0.7 fF would carry it), since
-the transistors' tail follows ``out`` with about 0.46 of its swing at
-2000 e- against 0.31 in the model's linear lag. Attempts 2 and 3 are kept in the bench. The row is met at
-tt, ss_hot, ss_cold and ff_hot (3.2, 1.9, 2.4 and 3.2 % after attempt 1)
-and stays on the pending list at ff_cold, where its best figure is 5.2 %.
+Cause. A charge balance of the input node of a 2000 e- pulse at ff_cold (a
+transient of the channel run by hand with plain ngspice, the MIM device's
+current, Mb's drain current and the tail saved) left 243 e- more at the
+peak than the detector gave, and the surplus followed the tail's rise at
+about 4 e-/mV at every time and at both 200 and 2000 e-. It is a
+transcapacitance of Mb in the kit's model: Mb alone, its source stepped
+(the model bench's pair run at ff_cold), draws 0.84 fF of charge per volt
+on its source out of its drain at its rest current of 2 nA, falling as about
+the 0.24th power of its current as it turns off. A real capacitor would push charge
+into ``in``; this one pulls it out, so it adds to the detector's charge.
+The first model's linear tail lag, fitted to the closed loop's admittance,
+had folded this coupling into a slower pole; it saturated with Mb's
+current, while the coupling keeps drawing charge as the tail rises with a
+large pulse. The same fit had also left out the tail's step under Ma's
+gate capacitance, about a quarter of a fast step of ``out``.
+
+Fix. The model bench drives ``out`` with ``in`` held, both through 1 F,
+and fits the current into ``in`` as
+(2 g_f - s C_u)(2 g_f + s C_ot)/(4 g_f + s C_t), to within 1 % from 0.3 to
+30 MHz at every corner; a run of Mb's fingers alone gives the fall of the
+coupling with the current. The closed loop's input capacitance is now read
+with this admittance taken out. With the tail as a node and the coupling
+fading as (i_b/I_f)^gamma, the gain error after attempt 4 is 0.98, 0.67,
+0.33, 0.84 and 0.87 % at tt, ss_hot, ss_cold, ff_cold and ff_hot, and the
+model's amplitude per electron runs from 60.4 to 65.9 uV/e- over 200 to
+2000 e- at ff_cold against 60.2 to 66.3 on the transistors (model bench at
+each corner, working tree before the commit that added the coupling). The
+row ``model_gain`` is met at every corner and has left the pending list.
 
 1.24 Discriminator banks and DC sweeps
 --------------------------------------

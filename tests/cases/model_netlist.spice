@@ -5,6 +5,7 @@ X2 vdd in xcsa_a vdd sky130_fd_pr__pfet_01v8 ad=0.45 pd=3.3 as=0.45 ps=3.3 w=3 l
 X3 out xcsa_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
 X4 in out sky130_fd_pr__cap_mim_m3_1 l=1 w=1
 X5 in vref tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
+X6 tail vref in vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 Cw1 in out 1.5e-16
 Cw2 out in 0.5e-16
 Cw3 in vss 8e-16
