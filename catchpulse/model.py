@@ -55,7 +55,7 @@ class Parameters:
     g_f: float                 # small-signal transconductance of the pair into in, S
     c_tail: float              # capacitance of the pair's tail over the slope factor, F
     c_out_tail: float          # capacitance from out onto the tail (Ma's gate), F
-    c_couple: float            # charge that the rising tail draws from in per volt, F
+    c_couple: float            # charge that the rising tail draws from in per volt of u, F
     couple_exponent: float     # fall of that coupling with Mb's current, C_u (i_b/I_f)^gamma
     i_f: float                 # discharge current of the saturated pair, A
     swing: float               # highest output above the baseline, V

@@ -291,13 +291,13 @@ same bench. The table lists the model bench's figures at each corner.
 
 .. include:: datasheet_model.rst
 
-The model follows the transistors' small-signal pulse to within 1 % and
-their ENC to within 3 %. Its trimmed dispersion at tt (31.1 e-) and its
-threshold at code 8 (978 e-) lie near the threshold bench's 31.7 e- and the
-988 e- of the behaviour runs. It reproduces only about half of the growth of
-the amplitude per electron from 200 to 2000 e- (section 1.23 of the design
-notes), so the gain row is missed at ff_cold (5.16 %) and stays on the
-pending list.
+The model follows the transistors' charge gain to within 1 % at every
+corner, including the growth of the amplitude per electron from 200 to
+2000 e- that the charge drawn from ``in`` by the pair's tail gives (section
+1.23 of the design notes), and their ENC to within 3.5 %, below it at
+every corner. Its trimmed
+dispersion at tt (30.5 e-) and its threshold at code 8 (982 e-) lie near
+the threshold bench's 31.7 e- and the 988 e- of the behaviour runs.
 
 5.4 Planted fault
 -----------------
@@ -305,9 +305,9 @@ pending list.
 The sign-off applies a deliberate slip to a copy of the trim DAC, the gates
 of the top bit's two steering switches swapped, and requires the row
 ``hit_typical`` to fail. Code 8 then trips 3.3 mV below the baseline. In the
-model bench at tt the model's threshold at code 8 moves from 978 e- to
-53 e-, and its trim range from 1712 e- to -106 e-, because the codes no
-longer rise in order. The sign-off on revision 44a3b90 caught it.
+model bench at tt the model's threshold at code 8 moves from 982 e- to
+65 e-, and its trim range from 1682 e- to -104 e-, because the codes no
+longer rise in order. The sign-off on revision ad0c4f1 caught it.
 
 6. Typical curves
 =================
@@ -321,7 +321,7 @@ the model.
 ===========================================
 
 The following figures come from ``make behaviour`` on revision b98a9e7 and
-from the curve runs of ``make plots`` on revision 44a3b90, at trim code 8
+from the curve runs of ``make plots`` on revision ad0c4f1, at trim code 8
 and the bench's global threshold, on nominal devices. Their sources are the
 extracted core with the discriminator and the trim DAC as schematics.
 

@@ -59,7 +59,7 @@ the references, and drive `vref`, `vth` and the trim bits through 10 kOhm.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/catchpulse.toml`
-and one of `signoff run signoff/core.toml` on revision 44a3b90, in `.ci/run`
+and one of `signoff run signoff/core.toml` on revision ad0c4f1, in `.ci/run`
 on a fresh clone. The rows other than the model's gave the same figures on
 revision 0269f9d. The core
 (amplifier and transconductor feedback) is drawn by `layout/core.py` and
@@ -89,7 +89,7 @@ where the row applies, and the corner where it occurs.
 | Baseline settling after power-up | at most 5000 us | 904 us | ss_cold, 0 nA | extracted core |
 | Compensation source above saturation | at least 0.1 V | 0.57 V | ff_hot, 10 nA | extracted core |
 | Pair device Ma above saturation | at least 0.1 V | 0.24 V | ss_cold, 10 nA | extracted core |
-| Model against transistors, charge gain | at most 5 % | 5.16 %, missed (3.13 at tt) | ff_cold | model against extracted core |
+| Model against transistors, charge gain | at most 5 % | 0.98 % | tt | model against extracted core |
 
 The sign-off's own table labels the channel's rows "met on the schematic".
 They were simulated with the extracted core: the gain at tt (52.1 uV/e-)
@@ -104,12 +104,12 @@ and its extracted wiring lies within the budget of the architecture (0.19 fF
 between `in` and `out` outside C_F, `make budget` on revision 7aa672b). The
 mismatch rows under stability use 10 samples at tt, ff_cold and ss_cold.
 
-The core's configuration closes on `SIGNOFF PASS`. The channel's closes on
-`SIGNOFF OPEN`, because the model row is missed at ff_cold and stands in
-`signoff/pending` with three recorded attempts (design notes, section 1.23).
-The channel is not signed off until its verdict is `SIGNOFF PASS`. The
-model's other figures, its planted fault and the channel's behaviour
-outside the rows are in the datasheet.
+Both configurations close on `SIGNOFF PASS` in that run, and the pending
+list, `signoff/pending`, is empty. The model row was missed at ff_cold
+(5.16 %) until the pair's tail and its coupling into `in` were modelled
+(design notes, section 1.23). The ENC stretch row is printed as missed and
+gates nothing. The model's other figures, its planted fault and the
+channel's behaviour outside the rows are in the datasheet.
 
 ## Running it
 
