@@ -266,5 +266,6 @@ BENCHES = {
 def main(argv=None):
     return command_line(BENCHES, "curves", argv)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -351,7 +351,7 @@ def feedback(setting):
     The farads hold the nodes only in AC, so the operating point is the
     channel's own.
     """
-    body = ["op", f"ac {AC_POINTS}", "wrdata feedback.txt i(vhold) v(out)"]
+    body = [f"ac {AC_POINTS}", "wrdata feedback.txt i(vhold) v(out)"]
     text = preamble(setting, "feedback pair, in held and out driven") + \
         "Vhold in hold 0\nChold hold 0 1\nCdrive out drive 1\nVdrive drive 0 dc 0 ac 1\n" + \
         CONTROL.format(body="\n".join(body))
@@ -378,10 +378,10 @@ def fit_pair(frequency, admittance, c_f):
     unit = 1e-15
     columns = np.column_stack([1j * w * y * unit, -2j * w * g_f * unit, -(w * unit) ** 2 + 0j])
     target = 4 * g_f * (g_f - y)
-    scale = 1 / np.abs(y)
-    rows = np.concatenate([columns.real, columns.imag]) * np.concatenate([scale, scale])[:, None]
+    weight = np.concatenate([1 / np.abs(y)] * 2)
+    rows = np.concatenate([columns.real, columns.imag]) * weight[:, None]
     (c_tail, difference, product), *_ = np.linalg.lstsq(
-        rows, np.concatenate([target.real, target.imag]) * np.concatenate([scale, scale]), rcond=None)
+        rows, np.concatenate([target.real, target.imag]) * weight, rcond=None)
     c_tail, difference, product = c_tail * unit, difference * unit, product * unit ** 2
     if not c_tail > 0 or product < 0:
         raise BenchError(f"the pair fit gives C_t = {c_tail:.3g} F and C_u C_ot = {product:.3g} F^2")

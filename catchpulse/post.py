@@ -340,5 +340,6 @@ def command_line(benches, name, argv=None):
 def main(argv=None):
     return command_line(BENCHES, "post", argv)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -82,10 +82,10 @@ def test_tail_coupling_raises_the_gain_of_large_pulses_more_than_of_small_ones()
     assert model.peaks(fading, [2000])[0] < model.peaks(TYPICAL, [2000])[0]
 
 
-def test_a_diverging_response_fails():
-    with pytest.raises(ValueError):
-        model.response(dataclasses.replace(TYPICAL, c_tail=1e-30, c_out_tail=1e-15), [2000], 1e-7,
-                       step=1e-40)
+def test_a_response_that_overflows_fails():
+    # a charge so large that the input device's exponential overflows in the first steps
+    with np.errstate(all="ignore"), pytest.raises(ValueError, match="diverges"):
+        model.response(TYPICAL, [1e12], 2e-8)
 
 
 def test_charge_for_peak_inverts_the_peak():
