@@ -104,11 +104,11 @@ and its extracted wiring lies within the budget of the architecture (0.19 fF
 between `in` and `out` outside C_F, `make budget` on revision 7aa672b). The
 mismatch rows under stability use 10 samples at tt, ff_cold and ss_cold.
 
-Both configurations close on `SIGNOFF PASS` in that run, and the pending
-list, `signoff/pending`, is empty. The model row was missed at ff_cold
-(5.16 %) until the pair's tail and its coupling into `in` were modelled
-(design notes, section 1.23). The ENC stretch row is printed as missed and
-gates nothing. The model's other figures, its planted fault and the
+Both configurations close on `SIGNOFF PASS` in that run. The model row was
+missed at ff_cold (5.16 %) until the pair's tail and its coupling into `in`
+were modelled (design notes, section 1.23). The ENC stretch row is printed
+as missed and gates nothing; it is the only entry of the pending list,
+`signoff/pending`. The model's other figures, its planted fault and the
 channel's behaviour outside the rows are in the datasheet.
 
 ## Running it
