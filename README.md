@@ -60,8 +60,8 @@ the references, and drive `vref`, `vth` and the trim bits through 10 kOhm.
 
 Every figure below comes from one run of `signoff run signoff/catchpulse.toml`
 and one of `signoff run signoff/core.toml` on revision ad0c4f1, in `.ci/run`
-on a fresh clone. The rows other than the model's gave the same figures on
-revision 0269f9d. The core
+on a fresh clone, and the same run on revision a1ede11 gave the same figures.
+The rows other than the model's gave the same figures on revision 0269f9d. The core
 (amplifier and transconductor feedback) is drawn by `layout/core.py` and
 simulated from its extracted netlist (capacitance only). The discriminator
 and the trim DAC are not drawn yet and are simulated as schematics with
