@@ -32,8 +32,10 @@ XM1  trimn out   tail vss sky130_fd_pr__nfet_01v8 W=4    L=1 nf=1 ad=1.16   as=1
 XM2  trimp vth   tail vss sky130_fd_pr__nfet_01v8 W=4    L=1 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 $ IC 0.08, gm/ID 23.0
 
 * mirror load
-XM3  trimn trimn vdd  vdd sky130_fd_pr__pfet_01v8 W=1    L=2 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ IC 0.44, gm/ID 11.2
-XM4  trimp trimn vdd  vdd sky130_fd_pr__pfet_01v8 W=1    L=2 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ IC 0.44, gm/ID 11.2
+* L = 4 um halves the mirror's share of the trip-point spread, which was the
+* largest in the discriminator (4.9 to 3.3 mV rms over 30 samples at tt).
+XM3  trimn trimn vdd  vdd sky130_fd_pr__pfet_01v8 W=1    L=4 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ IC 0.9, gm/ID 9.2
+XM4  trimp trimn vdd  vdd sky130_fd_pr__pfet_01v8 W=1    L=4 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ IC 0.9, gm/ID 9.2
 
 * output clamp
 * Below the trip point the diode takes the pair's deficit, so trimp idles
