@@ -2,6 +2,7 @@
 
 .include circuits/discriminator.sp
 .include circuits/trim_dac.sp
+.include circuits/inject.sp
 .include benches/fixture.inc
 
 * core with the channel's own discriminator and trim DAC as its load

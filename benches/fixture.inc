@@ -4,7 +4,7 @@
 
 .param code=8
 .param vref=0.8 vthoff=40m
-.param ibias_csa=320n ibias_fb=4n ibias_disc=120n ibias_dac=18n
+.param ibias_csa=320n ibias_fb=4n ibias_disc=120n ibias_dac=12n
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -41,6 +41,18 @@ Rt3     trim3_drv trim3 10k
 * sensor, 50 fF with leakage
 Csensor in 0 50f
 Ileak   in 0 {ileak}
+
+* test-pulse injection on in
+* tp rests at 0 V and tp_en low unless a bench moves them. tp_en steps from
+* tpen0 to tpen at tpen_at. tp starts at vtp0, rises to vtp over tp_rise from
+* tp_on, and falls to 0 V in 5 ns at tp_fall, which injects C_inj vtp of
+* electrons while tp_en is high.
+.param tpen0=0 tpen=0 tpen_at=1 vtp0=0 vtp=0 tp_on=1 tp_rise=10u tp_fall=2
+Vtpen   tpen_drv 0 PWL(0 {tpen0*vdd} {tpen_at} {tpen0*vdd} {tpen_at+1n} {tpen*vdd})
+Rtpen   tpen_drv tp_en 10k
+Vtp     tp_drv 0 PWL(0 {vtp0} {tp_on} {vtp0} {tp_on+tp_rise} {vtp} {tp_fall} {vtp} {tp_fall+5n} 0)
+Rtp     tp_drv tp 1k
+Xinject in tp tp_en vdd 0 inject
 
 * next stage on its own supply
 Vload   vdd_load 0 {vdd}

@@ -33,6 +33,18 @@ TRANSIMPEDANCE_COLUMNS = ["frequency", "v(out)", "v(in)"]
 TIAN_COLUMNS = ["frequency", "vleft1", "vright1", "iprobe1", "vleft2", "vright2", "iprobe2"]
 LOOPS = ("amplifier", "discharge", "leakage")
 
+# injection runs: record, time of the edge that may fire, hits expected after it
+INJECTION_STOP_SHORT = 30e-6
+INJECTION_STOP = 45e-6
+INJECTION_RUNS = (
+    ("inject_enable", 10e-6, 0, INJECTION_STOP_SHORT),
+    ("inject_disable", 10e-6, 0, INJECTION_STOP_SHORT),
+    ("inject_high", 25e-6, 1, INJECTION_STOP),
+    ("inject_low", 25e-6, 0, INJECTION_STOP),
+    ("inject_full", 25e-6, 1, INJECTION_STOP),
+    ("inject_detector", 25e-6, 1, INJECTION_STOP),
+)
+
 
 class FigureError(Exception):
     """A check on the figures failed. The figures are printed before the error."""
@@ -183,6 +195,29 @@ def channel(folder):
     return {"wrong_decisions": wrong, "hits": hits}
 
 
+def injection(folder):
+    """Wrong hit decisions of the injection runs, and the injected over the detector amplitude.
+
+    A run is wrong when hit rises before its edge, or when the number of
+    rising edges after it differs from the expected one. The 1500 e- runs of
+    each kind give the ratio of their amplitudes at out.
+    """
+    vdd = environment_number("SIGNOFF_VDD")
+    wrong = 0
+    amplitudes = {}
+    for name, edge, expected, stop in INJECTION_RUNS:
+        data = read_record(folder / f"{name}.txt", ["time", "v(hit)", "v(out)"], stop)
+        edges = measure.rising_edges(data["time"], data["v(hit)"], vdd)
+        early = int(np.sum(edges < edge))
+        late = int(np.sum(edges >= edge))
+        wrong += (early != 0) + (late != expected)
+        if name in ("inject_high", "inject_detector"):
+            _, amplitude, _ = measure.pulse_amplitudes(data["time"], data["v(out)"], [edge])
+            amplitudes[name] = float(amplitude[0])
+    return {"wrong_decisions": wrong,
+            "charge_ratio": amplitudes["inject_high"] / amplitudes["inject_detector"]}
+
+
 def startup(folder):
     data = read_record(folder / "startup.txt", ["time", "v(out)"], STARTUP_STOP)
     point = read_named_values(folder / "op.txt", ["out_op", "vref"])
@@ -295,6 +330,7 @@ BENCHES = {
     "pulse": pulse,
     "noise": noise,
     "channel": channel,
+    "injection": injection,
     "startup": startup,
     "stability": stability,
     "stability_tian": stability_tian,

@@ -27,8 +27,11 @@ XS5 n4 g s  b sky130_fd_pr__pfet_01v8 W=0.5  L=20 nf=1 ad=0.145 as=0.145 pd=1.58
 
 XCF  in   out  sky130_fd_pr__cap_mim_m3_1 W=1 L=1                                               $ 2.65 fF at typical
 
-XMa  x    pair tail vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ IC 0.005, gm/ID 28
-XMb  in   vref tail vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ IC 0.005, gm/ID 28
+* W = 2 um as two 1 um fingers: the kit's threshold mismatch grows fast below
+* 1 um of width, and the pair's offset sets the baseline spread (6.1 mV rms
+* with 0.5 um fingers, 3.3 mV with 1 um, 30 extracted cores at tt).
+XMa  x    pair tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ IC 0.0025, gm/ID 28
+XMb  in   vref tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ IC 0.0025, gm/ID 28
 
 * ----------------------------------------------------------------------------
 * Mirrors, units of I_fb/2 = 2 nA

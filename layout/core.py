@@ -71,9 +71,9 @@ PMOS_ROW = [
 
 # short devices: name, x, y, type, W, L, bar side of each finger, bar contacts, bar drops
 SHORT = [
-    ("pdl", 35.15, PAIR,  "n", 0.5,  1,    "t",    None,                     None),         # dummy
-    ("pr",  37.05, PAIR,  "n", 0.5,  1,    "bttb", {"b": 44.75, "t": 39.15}, {"b": 0.43}),  # Ma Mb Mb Ma
-    ("pdr", 42.85, PAIR,  "n", 0.5,  1,    "t",    None,                     None),         # dummy
+    ("pdl", 35.15, PAIR,  "n", 1,    1,    "t",    None,                     None),         # dummy
+    ("pr",  37.05, PAIR,  "n", 1,    1,    "bttb", {"b": 44.75, "t": 39.15}, {"b": 0.43}),  # Ma Mb Mb Ma
+    ("pdr", 42.85, PAIR,  "n", 1,    1,    "t",    None,                     None),         # dummy
     ("m3",  46.00, 26.6,  "n", 4,    0.5,  "b",    None,                     None),
     ("k1",  48.10, 28.5,  "n", 0.42, 1,    "t",    None,                     None),         # Mk1
     ("k3",  49.90, 26.6,  "n", 0.42, 1,    "t",    None,                     None),         # Mk3
@@ -95,7 +95,7 @@ top_plate = mim(*MIM)
 
 # one implant over each row of neighbours closer than the implant spacing
 box("nsdm", 28.775, NROW - 0.125, 51.125, NROW + 20.745)
-box("nsdm", 35.025, PAIR - 0.125, 44.575, PAIR + 0.625)
+box("nsdm", 35.025, PAIR - 0.125, 44.575, PAIR + 1.125)
 box("psdm", 36.075, 33.475, 43.225, 37.725)
 box("npc", point("m8g")[0], NEAR_BOTTOM - 0.185, point("plg")[0], NEAR_BOTTOM + 0.185)
 
