@@ -21,17 +21,17 @@ XC4  in  bot  sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 * Switches
 * ----------------------------------------------------------------------------
 
-* transmission gate to tp, 10.6 fF settles in well under 1 ns
-XTn  bot  tp_en   tp   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 5 kOhm near 0 V
-XTp  bot  tp_en_b tp   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ carries the top of a 0.5 V swing
+* transmission gate to tp, C_inj settles in well under 1 ns
+XTn  bot  tp_en   tp   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56 $ about 5 kOhm near 0 V
+XTp  bot  tp_en_b tp   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.3024 as=0.3024 pd=2.4  ps=2.4  $ carries the top of a 0.5 V swing
 
 * hold switch
 * Wider than the gate: the edge of tp reaches the bottom plates through the
 * gate's off capacitance, and the hold resistance sets how far they move.
-XH   bot  tp_en_b vss  vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ about 2 kOhm
+XH   bot  tp_en_b vss  vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.36   as=0.36   pd=2.72 ps=2.72 $ about 2 kOhm
 
 * enable complement
-XIp  tp_en_b tp_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
-XIn  tp_en_b tp_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
+XIp  tp_en_b tp_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.3024 as=0.3024 pd=2.4  ps=2.4  $ logic
+XIn  tp_en_b tp_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1512 as=0.1512 pd=1.56 ps=1.56 $ logic
 
 .ends inject

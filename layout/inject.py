@@ -1,0 +1,147 @@
+# ==============================================================================
+# inject.py  layout of the test-pulse injection block
+# ==============================================================================
+
+from __future__ import annotations
+
+from sky130 import CUT, ENDCAP, IMPLANT, box, begin, label, mim, pins, point, poly_contact, rail, square, \
+    tap, via, wire, write
+
+begin("inject")
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+N_TOP = 2.6         # top of the NMOS diffusions
+P_BOTTOM = 5.0      # bottom of the PMOS diffusions
+TP_EN_Y = 3.45      # li
+TP_EN_B_Y = 3.95    # met1
+BOT_Y = 1.2         # met2, under the NMOS row
+MIM = (7.0, 1.5)    # lower left unit
+PITCH = 2.0         # unit pitch, capm spacing 1.0
+TP_X = 0.85         # met1, tp riser 1.2 um from the bot riser
+IN_X = 12.0         # in comes down to met2 here, clear of the bottom plate
+
+VSS_Y, VDD_Y = 0.505, 6.705
+WIDTH = 12.6
+
+box("nwell", 0.9, 4.2, 6.0, 7.2)
+tap(0.3, 0.3, WIDTH - 0.3, 0.71, "p")
+tap(1.2, 6.5, 5.7, 6.91, "n")
+rail(0.3, WIDTH - 0.3, VSS_Y)
+rail(1.2, 5.7, VDD_Y)
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# The kit's minimum gate leaves too little room for li between the contacts
+# of fingers(), so the switches get contact regions of 0.36 um.
+REGION = 0.36
+
+
+def switch(name, x, y, kind, w, length, side, contact=None):
+    """One gate over a diffusion of height w, its bar above ('t') or below ('b').
+
+    Pins: NAME0 and NAME1 at the two contact regions, NAMEg at the gate contact.
+    """
+    end = x + 2 * REGION + length
+    box("diff", x, y, end, y + w)
+    cuts = max(1, int((w - 0.12 - CUT) / 0.34 + 1e-9) + 1)
+    first_cut = y + w / 2 - (cuts - 1) * 0.34 / 2
+    for i, centre in enumerate((x + REGION / 2, end - REGION / 2)):
+        for k in range(cuts):
+            square("licon", centre, first_cut + k * 0.34, CUT)
+        box("li", centre - 0.165, first_cut - 0.165, centre + 0.165, first_cut + (cuts - 1) * 0.34 + 0.165)
+        pins[f"{name}{i}"] = (centre, y + w / 2)
+    left = x + REGION
+    bar_bottom, bar_top = (y + w + 0.2, y + w + 0.57) if side == "t" else (y - 0.57, y - 0.2)
+    box("poly", left, min(y - ENDCAP, bar_bottom), left + length, max(y + w + ENDCAP, bar_top))
+    cx = left + length / 2 if contact is None else contact
+    box("poly", min(left, cx - 0.165), bar_bottom, max(left + length, cx + 0.165), bar_top)
+    poly_contact(cx, (bar_bottom + bar_top) / 2)
+    pins[f"{name}g"] = (cx, (bar_bottom + bar_top) / 2)
+    box(IMPLANT[kind], x - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
+
+
+# name, x, y, type, W, L, bar side, gate contact
+DEVICES = [
+    ("tn", 1.4, N_TOP - 0.42, "n", 0.42, 0.15, "t", None),     # transmission gate, tp on the left
+    ("tp", 1.4, P_BOTTOM,     "p", 0.84, 0.15, "b", None),
+    ("h",  3.0, N_TOP - 1.0,  "n", 1.0,  0.15, "t", None),     # hold switch
+    ("in", 4.6, N_TOP - 0.42, "n", 0.42, 0.15, "t", None),     # enable inverter
+    ("ip", 4.6, P_BOTTOM,     "p", 0.84, 0.15, "b", None),
+]
+
+for device in DEVICES:
+    switch(*device)
+
+units = [mim(MIM[0] + i * PITCH, MIM[1] + j * PITCH) for j in (0, 1) for i in (0, 1)]
+
+# one bottom plate under the four units, reaching out to its via2
+box("met3", MIM[0] - 0.85, MIM[1] - 0.55, MIM[0] + PITCH + 1.14, MIM[1] + PITCH + 1.14)
+box("met3", MIM[0] - 0.14, MIM[1] - 0.14, MIM[0] + PITCH + 1.14, MIM[1] + PITCH + 1.14)
+
+# ------------------------------------------------------------------------------
+# Nets
+# ------------------------------------------------------------------------------
+
+# vss and vdd
+for name in ("h1", "in0"):
+    wire("li", point(name), (point(name)[0], VSS_Y))
+wire("li", point("ip0"), (point("ip0")[0], VDD_Y))
+
+# tp: sources of the gate, on the far side from the capacitors
+for name in ("tn0", "tp0"):
+    wire("li", point(name), (TP_X, point(name)[1]))
+    via(TP_X, point(name)[1], "met1")
+wire("met1", (TP_X, point("tn0")[1]), (TP_X, point("tp0")[1]))
+
+# bot: drains of the gate and of the hold switch, bottom plate
+wire("li", point("tn1"), (point("h0")[0], point("tn1")[1]), point("h0"))
+via(*point("tn1"), "met2")
+via(*point("tp1"), "met2")
+wire("met2", point("tp1"), (point("tp1")[0], BOT_Y), (MIM[0] - 0.6, BOT_Y))
+via(MIM[0] - 0.6, BOT_Y, "met3", bottom="met2")
+
+# tp_en: gates of the inverter and of the gate's NMOS
+wire("li", point("tng"), (point("tng")[0], TP_EN_Y), (point("ing")[0], TP_EN_Y), point("ing"), point("ipg"))
+tp_en_x = 2.6
+via(tp_en_x, TP_EN_Y, "met1")
+
+# tp_en_b: inverter output to the gate's PMOS and the hold switch
+out_x = point("in1")[0]
+via(*point("in1"), "met1")
+via(*point("ip1"), "met1")
+wire("met1", point("in1"), point("ip1"))
+for name in ("tpg", "hg"):
+    via(*point(name), "met1")
+    wire("met1", point(name), (point(name)[0], TP_EN_B_Y))
+wire("met1", (point("tpg")[0], TP_EN_B_Y), (out_x, TP_EN_B_Y))
+
+# in: top plates joined on met4, down to met2 beyond the bottom plate
+(left_low, right_low, left_high, right_high) = units
+wire("met4", left_low, right_low)
+wire("met4", left_high, right_high)
+wire("met4", right_low, right_high)
+in_y = (right_low[1] + right_high[1]) / 2
+wire("met4", (right_low[0], in_y), (IN_X, in_y))
+via(IN_X, in_y, "met4", bottom="met2")
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+label("in", "met2", IN_X, in_y)
+label("tp", "met1", TP_X, 4.2)
+label("tp_en", "met1", tp_en_x, TP_EN_Y)
+label("vdd", "met1", 3.0, VDD_Y)
+label("vss", "met1", 3.0, VSS_Y)
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+if __name__ == "__main__":
+    write("build/gds/inject.gds")
