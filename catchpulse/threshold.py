@@ -72,6 +72,12 @@ TRAN_MAX_STEP = 10e-9
 
 DECISION_CHARGES_E = (800, 1200)
 
+# Injected pulses take their charge from the typical C_inj of four MIM units,
+# as a chip's calibration would. tp holds V_tp from the start and falls at the
+# pulse start, the state that its slow rise reaches.
+C_INJ_DESIGN = 10.6e-15
+TP_HOLD = PULSE_START / 4
+
 RAMP_SPAN = 0.2
 RAMP_MAX_STEP = 100e-9
 REPEAT_LIMIT = 0.2e-3
@@ -321,13 +327,19 @@ class Channel:
         self.half = settings.vdd / 2
         self.operating_vth = VREF + settings.vthoff
 
-    def configure(self, code, charge_e, vth_from=None, vth_to=None):
+    def configure(self, code, charge_e, vth_from=None, vth_to=None, vtp=0.0):
+        """Code, detector charge and vth ramp; with vtp above 0, tp_en is high and tp falls from vtp."""
         vth_from = self.operating_vth if vth_from is None else vth_from
         vth_to = vth_from if vth_to is None else vth_to
+        enable = 1 if vtp > 0 else 0
         commands = [f"alterparam code={check_code(code)}",
                      f"alterparam qpulse={charge_e:.10g}",
                      f"alterparam vth_from={vth_from:.10g}",
-                     f"alterparam vth_to={vth_to:.10g}"]
+                     f"alterparam vth_to={vth_to:.10g}",
+                     f"alterparam tpen0={enable}", f"alterparam tpen={enable}",
+                     f"alterparam vtp0={vtp:.10g}", f"alterparam vtp={vtp:.10g}",
+                     f"alterparam tp_on={TP_HOLD:.10g}", f"alterparam tp_rise={TP_HOLD:.10g}",
+                     f"alterparam tp_fall={PULSE_START:.10g}"]
         # reset evaluates the kit's mismatch parameters again, so the sample's seed is set first.
         commands += [f"setseed {self.settings.seed}", "reset"]
         self.spice.send(*commands)
@@ -376,8 +388,12 @@ class Channel:
             raise NgspiceError(f"hit crosses vdd/2 more than once on the vth ramp at code {code}: {values}")
         return self.operating_vth - values["trip_first"]
 
-    def fires(self, code, charge_e):
-        self.configure(code, charge_e)
+    def fires(self, code, charge_e, injected=False):
+        """Whether one pulse fires hit: a detector pulse, or an injected one of C_INJ_DESIGN V_tp."""
+        if injected:
+            self.configure(code, 0, vtp=charge_e * measure.ELECTRON_CHARGE / C_INJ_DESIGN)
+        else:
+            self.configure(code, charge_e)
         start = PULSE_START
         reply = self.spice.send(
             f"tran {TRAN_STEP:.10g} {TRAN_STOP:.10g} 0 {TRAN_MAX_STEP:.10g}",
@@ -419,13 +435,20 @@ class Channel:
         return measure.bisect_threshold(lambda charge: self.fires(code, charge),
                                         BISECT_LOW_E, BISECT_HIGH_E, BISECT_STEPS)
 
+    def injection_threshold(self, code):
+        """Threshold on injected pulses, in e- of the typical C_inj: a bisection in V_tp."""
+        return measure.bisect_threshold(lambda charge: self.fires(code, charge, injected=True),
+                                        BISECT_LOW_E, BISECT_HIGH_E, BISECT_STEPS)
+
 
 def search(channel):
     """Thresholds of one sample, in e-.
 
     The pulse needs more charge than DC, and this excess is taken from the
     middle code. The code whose DC threshold plus that excess is nearest the
-    target and its two neighbours are then bisected on pulses.
+    target and its two neighbours are then bisected on pulses. The same three
+    codes are bisected on injected pulses too, as a chip would equalise, and
+    the detector threshold of the code that injection chooses is reported.
     """
     gain = channel.gain()
     dc_volts = {code: channel.dc_threshold(code) for code in range(CODES)}
@@ -440,6 +463,9 @@ def search(channel):
     chosen = nearest_code({code: pulse[code] for code in candidates}, TARGET_E)
     wrong = channel.wrong_decisions(chosen)
 
+    injected = {code: channel.injection_threshold(code) for code in candidates}
+    by_injection = nearest_code(injected, TARGET_E)
+
     repeat = channel.dc_threshold(0)
     if abs(repeat - dc_volts[0]) > REPEAT_LIMIT:
         raise NgspiceError(f"the DC threshold of code 0 moved by {(repeat - dc_volts[0]) * 1e3:.3f} mV "
@@ -452,6 +478,9 @@ def search(channel):
         "gain_uv_per_e": gain * 1e6,
         "pulse_excess_e": excess,
         "wrong_decisions": wrong,
+        "trimmed_injection_e": pulse[by_injection],
+        "injection_code": by_injection,
+        "injected_threshold_e": injected[by_injection],
     }
 
 

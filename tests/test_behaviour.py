@@ -333,7 +333,7 @@ def test_run_place_and_sources(tmp_path):
         behaviour.run_place(tmp_path)
     shutil.copy(CASES / "behaviour_cells.spice", tmp_path / "cells.spice")
     assert behaviour.run_sources(tmp_path) == {"core": "extracted", "discriminator": "schematic",
-                                               "trim_dac": "schematic"}
+                                               "trim_dac": "schematic", "inject": "schematic"}
 
 
 def test_check_bracket():

@@ -56,9 +56,11 @@ def test_neighbours():
 class FakeChannel:
     """DC thresholds linear in the code; pulses need `excess` e- more."""
 
-    def __init__(self, offset_e, step_e=75.0, excess=150.0, drift=0.0):
+    def __init__(self, offset_e, step_e=75.0, excess=150.0, drift=0.0, injection_scale=1.0):
         self.offset_e, self.step_e, self.excess, self.drift = offset_e, step_e, excess, drift
+        self.injection_scale = injection_scale
         self.pulsed = []
+        self.injected = []
         self.decided = []
         self.dc_calls = 0
 
@@ -73,6 +75,11 @@ class FakeChannel:
     def pulse_threshold(self, code):
         self.pulsed.append(code)
         return 850 + self.offset_e + (code - 8) * self.step_e + self.excess
+
+    def injection_threshold(self, code):
+        # An injected electron moves the output by injection_scale detector electrons.
+        self.injected.append(code)
+        return (850 + self.offset_e + (code - 8) * self.step_e + self.excess) / self.injection_scale
 
     def wrong_decisions(self, code):
         self.decided.append(code)
@@ -95,6 +102,20 @@ def test_search_picks_code_nearest_on_pulses(offset_e, code):
     assert channel.pulsed[0] == 8 and len(channel.pulsed) == len(set(channel.pulsed)) <= 4
     assert channel.decided == [code]
     assert found["wrong_decisions"] == 0
+    assert found["injection_code"] == code
+    assert found["trimmed_injection_e"] == pytest.approx(expected)
+    assert len(channel.injected) == len(set(channel.injected)) == 3
+
+
+@pytest.mark.parametrize("scale, code", [(1 / 0.9, 9), (1 / 1.1, 7)])
+def test_search_equalises_by_injection(scale, code):
+    # An injected pulse worth 10 % more (or less) than its nominal charge reads
+    # the thresholds 10 % low (or high), so injection picks the code above (or below).
+    found = threshold.search(FakeChannel(0.0, injection_scale=scale))
+    assert found["trim_code"] == 8
+    assert found["injection_code"] == code
+    assert found["trimmed_injection_e"] == pytest.approx(1000 + (code - 8) * 75)
+    assert found["injected_threshold_e"] == pytest.approx((1000 + (code - 8) * 75) / scale)
 
 
 def test_search_corrects_for_the_pulse_excess():
@@ -212,6 +233,7 @@ def test_fixture_drives_the_code_and_the_ramp(tmp_path):
     deck.write_text(f"""* fixture bits
 .param vdd=1.8 ileak=0
 .include "{CASES / 'threshold_cells.sp'}"
+.include "{CASES / 'threshold_netlist.sp'}"
 .include "{threshold.FIXTURE.resolve()}"
 .end
 """)
@@ -231,6 +253,19 @@ def test_fixture_drives_the_code_and_the_ramp(tmp_path):
             "print vth_start vth_end", "destroy all"), ["vth_start", "vth_end"])
         assert ramp["vth_start"] == pytest.approx(0.9, abs=1e-6)
         assert ramp["vth_end"] == pytest.approx(0.7, abs=1e-6)
+
+        # tp held at vtp with tp_en high, then its 5 ns fall at tp_fall
+        session.send("alterparam tpen0=1", "alterparam tpen=1", "alterparam vtp0=0.2", "alterparam vtp=0.2",
+                     "alterparam tp_on=0.5u", "alterparam tp_rise=0.5u", "alterparam tp_fall=2u", "reset")
+        pulse = threshold.reply_values(session.send(
+            "tran 1n 3u",
+            "meas tran tp_held find v(tp_drv) at=1.9u",
+            "meas tran tp_after find v(tp_drv) at=2.1u",
+            "meas tran enable find v(tpen_drv) at=1u",
+            "print tp_held tp_after enable", "destroy all"), ["tp_held", "tp_after", "enable"])
+        assert pulse["tp_held"] == pytest.approx(0.2, abs=1e-6)
+        assert pulse["tp_after"] == pytest.approx(0.0, abs=1e-6)
+        assert pulse["enable"] == pytest.approx(1.8, abs=1e-6)
     finally:
         session.close()
 
@@ -319,6 +354,9 @@ def test_search_on_standin(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     found = threshold.run(standin_settings(tmp_path))
     check_standin(found)
+    # The stand-in injects through exactly the design C_inj, so both choices agree.
+    assert found["injection_code"] == found["trim_code"]
+    assert found["injected_threshold_e"] == pytest.approx(found["trimmed_e"], abs=2 * 2000 / 2 ** 9)
     assert "* defined by the netlist" in (tmp_path / "channel.sp").read_text()
     assert (tmp_path / "threshold.log").stat().st_size > 0
 
@@ -349,7 +387,7 @@ def test_main_on_standin(tmp_path, monkeypatch, capsys):
     assert threshold.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"trimmed_e", "untrimmed_e", "trim_code", "gain_uv_per_e", "pulse_excess_e",
-                            "wrong_decisions"}
+                            "wrong_decisions", "trimmed_injection_e", "injection_code", "injected_threshold_e"}
     assert printed["wrong_decisions"] == "0"
     check_standin({name: float(value) for name, value in printed.items()})
 

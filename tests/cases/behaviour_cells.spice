@@ -11,3 +11,7 @@ R1 out hit 1Meg
 .subckt trim_dac trim0 trim1 trim2 trim3 ibias_dac trimp trimn vdd vss
 R1 trimp trimn 1Meg
 .ends
+* inject
+.subckt inject in tp tp_en vdd vss
+R1 in tp 1Meg
+.ends

@@ -25,3 +25,10 @@ Clp   slow vss  1p
 Bhit  hit  vss  V = v(vdd)/2*(1+tanh(2000*(v(slow)-v(vth)-v(shift)-disc_offset)))
 Rdisc ibias_disc vss 1Meg
 .ends discriminator
+
+* Ideal injection: 10.6 fF to a plate that follows tp while tp_en is high
+.subckt inject in tp tp_en vdd vss
+Cinj   in    plate 10.6f
+Bplate plate vss V = v(tp)*u(v(tp_en)-v(vdd)/2)
+Rtp    tp    vss 1G
+.ends inject
