@@ -3,7 +3,7 @@
 * ============================================================================
 
 .param code=8
-.param vref=0.8 vthoff=40m
+.param vref=0.8 vthoff=33m
 .param ibias_csa=320n ibias_fb=4n ibias_disc=120n ibias_dac=12n
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
@@ -24,7 +24,7 @@ Idac    vdd  ibias_dac  PWL(0 {ramp_from*ibias_dac}  {ramp_time} {ibias_dac})
 
 * periphery drive through 10 kOhm
 * vth stays at vref + vthoff unless a bench ramps it to find a DC trip point.
-.param vth_from={vref+vthoff} vth_to={vref+vthoff} vth_hold=2u vth_ramp=400u
+.param vth_from={vref+vthoff} vth_to={vref+vthoff} vth_hold=2u vth_ramp=200u
 Vref    vref_drv 0 {vref}
 Rref    vref_drv vref 10k
 Vth     vth_drv  0 PWL(0 {vth_from} {vth_hold} {vth_from} {vth_hold+vth_ramp} {vth_to})

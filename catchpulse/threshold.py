@@ -78,7 +78,7 @@ DECISION_CHARGES_E = (800, 1200)
 C_INJ_DESIGN = 10.6e-15
 TP_HOLD = PULSE_START / 4
 
-RAMP_SPAN = 0.2
+RAMP_SPAN = 0.1
 RAMP_MAX_STEP = 100e-9
 REPEAT_LIMIT = 0.2e-3
 
@@ -314,6 +314,34 @@ def nearest_code(values, target):
     return min(sorted(values), key=lambda code: abs(values[code] - target))
 
 
+def nearest_monotonic(value_of, target, count=CODES):
+    """Nearest code to the target on a rising value, by bisection over the codes.
+
+    value_of(code) is called at most once a code, about log2(count) + 2 times.
+    """
+    values = {}
+
+    def value(code):
+        if code not in values:
+            values[code] = value_of(code)
+        return values[code]
+
+    low, high = 0, count - 1
+    if value(high) <= value(low):
+        raise ValueError(f"the value of code {high} is not above that of code {low}")
+    if target <= value(low):
+        return low
+    if target >= value(high):
+        return high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if value(middle) <= target:
+            low = middle
+        else:
+            high = middle
+    return nearest_code({low: values[low], high: values[high]}, target)
+
+
 def neighbours(code, count=CODES):
     """The code and one on each side, shifted inwards at the ends of the range."""
     first = min(max(code - 1, 0), count - 3)
@@ -446,17 +474,22 @@ def search(channel):
 
     The pulse needs more charge than DC, and this excess is taken from the
     middle code. The code whose DC threshold plus that excess is nearest the
-    target and its two neighbours are then bisected on pulses. The same three
+    target, found by bisection over the codes since the DC threshold rises
+    with the code, and its two neighbours are then bisected on pulses. The same three
     codes are bisected on injected pulses too, as a chip would equalise, and
     the detector threshold of the code that injection chooses is reported.
     """
     gain = channel.gain()
-    dc_volts = {code: channel.dc_threshold(code) for code in range(CODES)}
-    dc = {code: volts / gain for code, volts in dc_volts.items()}
+    dc_volts = {MIDDLE_CODE: channel.dc_threshold(MIDDLE_CODE)}
+
+    def dc_charge(code):
+        if code not in dc_volts:
+            dc_volts[code] = channel.dc_threshold(code)
+        return dc_volts[code] / gain
 
     pulse = {MIDDLE_CODE: channel.pulse_threshold(MIDDLE_CODE)}
-    excess = pulse[MIDDLE_CODE] - dc[MIDDLE_CODE]
-    candidates = neighbours(nearest_code(dc, TARGET_E - excess))
+    excess = pulse[MIDDLE_CODE] - dc_charge(MIDDLE_CODE)
+    candidates = neighbours(nearest_monotonic(dc_charge, TARGET_E - excess))
     for code in candidates:
         if code not in pulse:
             pulse[code] = channel.pulse_threshold(code)
@@ -466,10 +499,11 @@ def search(channel):
     injected = {code: channel.injection_threshold(code) for code in candidates}
     by_injection = nearest_code(injected, TARGET_E)
 
-    repeat = channel.dc_threshold(0)
-    if abs(repeat - dc_volts[0]) > REPEAT_LIMIT:
-        raise NgspiceError(f"the DC threshold of code 0 moved by {(repeat - dc_volts[0]) * 1e3:.3f} mV "
-                           f"during the sample, so the mismatch draw did not hold")
+    repeat = channel.dc_threshold(MIDDLE_CODE)
+    if abs(repeat - dc_volts[MIDDLE_CODE]) > REPEAT_LIMIT:
+        raise NgspiceError(f"the DC threshold of code {MIDDLE_CODE} moved by "
+                           f"{(repeat - dc_volts[MIDDLE_CODE]) * 1e3:.3f} mV during the sample, "
+                           f"so the mismatch draw did not hold")
 
     return {
         "trimmed_e": pulse[chosen],

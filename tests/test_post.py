@@ -196,6 +196,71 @@ def test_channel_needs_supply(tmp_path, monkeypatch, capsys):
 
 
 # ------------------------------------------------------------------------------
+# injection
+# ------------------------------------------------------------------------------
+
+
+def injection_files(folder, edges=None, amplitudes=None):
+    """One record a run: hit high for 1 us after each given edge, out pulses of the given amplitudes."""
+    edges = edges or {"inject_high": [25.2e-6], "inject_full": [25.2e-6], "inject_detector": [25.2e-6]}
+    amplitudes = amplitudes or {"inject_high": 80e-3, "inject_detector": 76e-3}
+    for name, _, _, stop in post.INJECTION_RUNS:
+        time = record_time([(25e-6, 0)], stop)
+        hit = np.zeros_like(time)
+        for edge in edges.get(name, []):
+            hit[(time >= edge) & (time < edge + 1e-6)] = 1.8
+        out = shaped(time, [(25e-6, amplitudes.get(name, 0.0))], 100e-9, [0.8])
+        write_wrdata(folder / f"{name}.txt", {"time": time, "v(hit)": hit, "v(out)": out})
+
+
+def test_injection_figures(tmp_path, monkeypatch, capsys):
+    injection_files(tmp_path)
+    code, figures, _ = run_post("injection", tmp_path, monkeypatch, capsys, SIGNOFF_VDD=1.8)
+    assert code == 0
+    assert figures["wrong_decisions"] == 0
+    assert figures["charge_ratio"] == pytest.approx(80 / 76, rel=1e-3)
+
+
+def test_injection_ratio_in_both_orders(tmp_path, monkeypatch, capsys):
+    injection_files(tmp_path, amplitudes={"inject_high": 76e-3, "inject_detector": 80e-3})
+    code, figures, _ = run_post("injection", tmp_path, monkeypatch, capsys, SIGNOFF_VDD=1.8)
+    assert code == 0 and figures["charge_ratio"] == pytest.approx(76 / 80, rel=1e-3)
+
+
+@pytest.mark.parametrize("edges, wrong", [
+    # a hit on the tp_en toggle
+    ({"inject_enable": [12e-6], "inject_high": [25.2e-6], "inject_full": [25.2e-6],
+      "inject_detector": [25.2e-6]}, 1),
+    # a hit on the slow rise, and the 1500 e- fall that never fires
+    ({"inject_high": [8e-6], "inject_full": [25.2e-6], "inject_detector": [25.2e-6]}, 2),
+    # the 600 e- fall fires, and the full swing fires twice
+    ({"inject_high": [25.2e-6], "inject_low": [25.2e-6], "inject_full": [25.2e-6, 28e-6],
+      "inject_detector": [25.2e-6]}, 2),
+])
+def test_injection_wrong_decisions(tmp_path, monkeypatch, capsys, edges, wrong):
+    injection_files(tmp_path, edges=edges)
+    code, figures, _ = run_post("injection", tmp_path, monkeypatch, capsys, SIGNOFF_VDD=1.8)
+    assert code == 0 and figures["wrong_decisions"] == wrong
+
+
+def test_injection_needs_every_record(tmp_path, monkeypatch, capsys):
+    injection_files(tmp_path)
+    (tmp_path / "inject_low.txt").unlink()
+    code, _, error = run_post("injection", tmp_path, monkeypatch, capsys, SIGNOFF_VDD=1.8)
+    assert code == 1 and "inject_low" in error
+    injection_files(tmp_path)
+    (tmp_path / "inject_detector.txt").write_text(" time v(hit) v(out)\n 0 0 oops\n")
+    code, _, error = run_post("injection", tmp_path, monkeypatch, capsys, SIGNOFF_VDD=1.8)
+    assert code == 1 and "inject_detector" in error
+
+
+def test_injection_needs_a_pulse(tmp_path, monkeypatch, capsys):
+    injection_files(tmp_path, amplitudes={"inject_high": 0.0, "inject_detector": 76e-3})
+    code, _, error = run_post("injection", tmp_path, monkeypatch, capsys, SIGNOFF_VDD=1.8)
+    assert code == 1 and "no pulse" in error
+
+
+# ------------------------------------------------------------------------------
 # startup
 # ------------------------------------------------------------------------------
 

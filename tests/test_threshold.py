@@ -47,6 +47,35 @@ def test_nearest_code_empty():
         threshold.nearest_code({}, 1000)
 
 
+@pytest.mark.parametrize("target, chosen", [
+    (500.0, 0), (812.0, 4), (838.0, 5), (1000.0, 8), (1210.0, 12), (1225.0, 12), (1240.0, 13), (2000.0, 15),
+])
+def test_nearest_monotonic(target, chosen):
+    # 50 e- a code from 600 e-, the lower code on a tie
+    calls = []
+
+    def value(code):
+        calls.append(code)
+        return 600.0 + 50.0 * code
+
+    found = threshold.nearest_monotonic(value, target)
+    assert found == min(range(16), key=lambda code: (abs(600.0 + 50.0 * code - target), code))
+    assert found == chosen
+    assert len(calls) == len(set(calls)) <= 6
+
+
+def test_nearest_monotonic_uneven_steps():
+    # A wide step between codes 9 and 10: the bisection still lands on the nearer end.
+    steps = [600.0 + 50.0 * code + (300.0 if code >= 10 else 0.0) for code in range(16)]
+    assert threshold.nearest_monotonic(lambda code: steps[code], 1250.0) == 10
+    assert threshold.nearest_monotonic(lambda code: steps[code], 1200.0) == 9
+
+
+def test_nearest_monotonic_needs_a_rising_value():
+    with pytest.raises(ValueError, match="not above"):
+        threshold.nearest_monotonic(lambda code: 1000.0 - code, 990.0)
+
+
 def test_neighbours():
     assert threshold.neighbours(8) == [7, 8, 9]
     assert threshold.neighbours(0) == [0, 1, 2]
@@ -63,13 +92,15 @@ class FakeChannel:
         self.injected = []
         self.decided = []
         self.dc_calls = 0
+        self.dc_codes = []
 
     def gain(self):
         return 50e-6
 
     def dc_threshold(self, code):
         self.dc_calls += 1
-        moved = self.drift if self.dc_calls > 16 else 0.0
+        moved = self.drift if code in self.dc_codes else 0.0
+        self.dc_codes.append(code)
         return (850 + self.offset_e + (code - 8) * self.step_e) * 50e-6 + moved
 
     def pulse_threshold(self, code):
@@ -133,7 +164,7 @@ def test_search_reports_wrong_decisions_at_the_chosen_code():
     assert found["wrong_decisions"] == 1
 
 
-def test_search_fails_when_code_0_moves():
+def test_search_fails_when_the_middle_code_moves():
     with pytest.raises(threshold.NgspiceError, match="moved"):
         threshold.search(FakeChannel(0.0, drift=0.3e-3))
     assert threshold.search(FakeChannel(0.0, drift=0.1e-3))["trim_code"] == 8
