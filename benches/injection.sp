@@ -22,7 +22,6 @@ XCm4    cinj 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(hit) v(out)
 
 * C_inj at 1 MHz
 ac lin 1 1meg 1meg
@@ -31,20 +30,23 @@ let cinj_ff = cinj_f * 1e15
 print cinj_ff
 let vtp_high = 1500 * 1.602176634e-19 / cinj_f
 let vtp_low = 600 * 1.602176634e-19 / cinj_f
+set vtphigh = "$&vtp_high"
+set vtplow = "$&vtp_low"
 destroy all
 
 * tp_en toggled at tp = 0 V, on then off
+save v(hit) v(out)
 alterparam tpen0=0
 alterparam tpen=1
 alterparam tpen_at=10u
 reset
-tran 1n 30u
+tran 1n 30u 0 10n
 wrdata inject_enable.txt v(hit) v(out)
 destroy all
 alterparam tpen0=1
 alterparam tpen=0
 reset
-tran 1n 30u
+tran 1n 30u 0 10n
 wrdata inject_disable.txt v(hit) v(out)
 destroy all
 
@@ -53,19 +55,19 @@ alterparam tpen0=1
 alterparam tpen=1
 alterparam tp_on=5u
 alterparam tp_fall=25u
-alterparam vtp=$&vtp_high
+alterparam vtp=$vtphigh
 reset
-tran 1n 45u
+tran 1n 45u 0 10n
 wrdata inject_high.txt v(hit) v(out)
 destroy all
-alterparam vtp=$&vtp_low
+alterparam vtp=$vtplow
 reset
-tran 1n 45u
+tran 1n 45u 0 10n
 wrdata inject_low.txt v(hit) v(out)
 destroy all
 alterparam vtp=0.3
 reset
-tran 1n 45u
+tran 1n 45u 0 10n
 wrdata inject_full.txt v(hit) v(out)
 destroy all
 
@@ -73,7 +75,7 @@ destroy all
 alterparam vtp=0
 alterparam qdet=1500
 reset
-tran 1n 45u
+tran 1n 45u 0 10n
 wrdata inject_detector.txt v(hit) v(out)
 .endc
 
