@@ -66,12 +66,4 @@ XB2n  trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218
 XB3p  trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XB3n  trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads, removed when drawn
-* ----------------------------------------------------------------------------
-
-Cw_ibias ibias_dac vss 2f
-Cw_trimp trimp     vss 1f
-Cw_trimn trimn     vss 1f
-
 .ends trim_dac
