@@ -117,7 +117,8 @@ for bit, slot, trimp_gate, trimn_gate in SWITCHES:
     short(f"s{bit}", left + 0.5, SWITCH_Y, "n", 0.42, "bt",
           {"b": riser[trimp_gate], "t": riser[trimn_gate]}, drop=BAR_DROP)
     for side in "bt":
-        box("poly", left - 0.165, point(f"s{bit}{side}")[1] - 0.185, left + 2.165, point(f"s{bit}{side}")[1] + 0.185)
+        bar_y = point(f"s{bit}{side}")[1]
+        box("poly", left - 0.165, bar_y - 0.185, left + 2.165, bar_y + 0.185)
     short(f"n{bit}", left + 1.4, INVERTER_N, "n", 0.42, "t", {"t": left})
     short(f"p{bit}", left + 1.4, INVERTER_P, "p", 0.84, "b", {"b": left})
 
@@ -193,7 +194,7 @@ for bit, *_ in SWITCHES:
 # Ports
 # ------------------------------------------------------------------------------
 
-for bit, *_ in SWITCHES:
+for bit in range(4):
     label(f"trim{bit}", "met1", riser[f"trim{bit}"], TRIMN_Y + 0.3)
 label("ibias_dac", "met2", point("ug")[0] - 0.5, TRACK["ibias_dac"])
 label("trimp", "met2", point("s30")[0] + 0.3, TRIMP_Y)
