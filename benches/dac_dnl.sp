@@ -7,7 +7,7 @@ Xtrim_dac trim0 trim1 trim2 trim3 ibias_dac trimp trimn vdd 0 trim_dac
 * ----------------------------------------------------------------------------
 
 Vdd  vdd   0 {vdd}
-Idac vdd   ibias_dac 18n
+Idac vdd   ibias_dac 12n
 Vp   trimp 0 0.6
 Vn   trimn 0 0.6
 
