@@ -59,14 +59,4 @@ XI1S starve ibias_disc vss   vss sky130_fd_pr__nfet_01v8 W=0.5  L=4    nf=1 ad=0
 XI2P hit   hitb       vdd    vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
 XI2N hit   hitb       vss    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads, removed when drawn
-* ----------------------------------------------------------------------------
-
-Cw_out   out   vss 2f
-Cw_vth   vth   vss 2f
-Cw_tail  tail  vss 1f
-Cw_trimp trimp vss 2f
-Cw_trimn trimn vss 1f
-
 .ends discriminator
