@@ -193,14 +193,14 @@ wire("met1", point("i2p1"), point("i2n1"))
 # Ports
 # ------------------------------------------------------------------------------
 
-label("vss", "met1", 1.0, VSS_Y)
-label("vdd", "met1", 1.0, VDD_Y)
 label("out", "met1", LEFT, OUT_Y)
 label("vth", "met1", LEFT, VTH_Y)
-label("trimn", "met1", point("pr0")[0], TRIMN_Y)
 label("trimp", "met1", point("i1pb")[0], TRIMP_Y)
+label("trimn", "met1", point("pr0")[0], TRIMN_Y)
 label("ibias_disc", "met1", gate_x, IBIAS_Y)
 label("hit", "met1", point("i2n1")[0], (point("i2n1")[1] + point("i2p1")[1]) / 2)
+label("vdd", "met1", 1.0, VDD_Y)
+label("vss", "met1", 1.0, VSS_Y)
 
 # ------------------------------------------------------------------------------
 # Output
