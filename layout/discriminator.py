@@ -4,8 +4,7 @@
 
 from __future__ import annotations
 
-from sky130 import CUT, ENDCAP, IMPLANT, TAP, box, begin, fingers, label, pins, point, poly_contact, rail, \
-    square, strips, tap, via, wire, write
+from sky130 import TAP, box, begin, fingers, label, point, rail, strips, switch, tap, via, wire, write
 
 begin("discriminator")
 
@@ -44,31 +43,6 @@ rail(0.3, WIDTH - 0.3, VDD_Y)
 
 # fingers() leaves 0.12 um between the li of two contact regions at L = 0.15,
 # so the minimum-length devices get contact regions of 0.36 um.
-SHORT_REGION = 0.36
-
-
-def switch(name, x, y, kind, w, length, side, contact=None):
-    """One gate over a diffusion of height w, its bar above ('t') or below ('b').
-
-    Pins: NAME0 and NAME1 at the two contact regions, NAMEg at the gate contact.
-    """
-    end = x + 2 * SHORT_REGION + length
-    box("diff", x, y, end, y + w)
-    cuts = max(1, int((w - 0.12 - CUT) / 0.34 + 1e-9) + 1)
-    first_cut = y + w / 2 - (cuts - 1) * 0.34 / 2
-    for i, centre in enumerate((x + SHORT_REGION / 2, end - SHORT_REGION / 2)):
-        for k in range(cuts):
-            square("licon", centre, first_cut + k * 0.34, CUT)
-        box("li", centre - 0.165, first_cut - 0.165, centre + 0.165, first_cut + (cuts - 1) * 0.34 + 0.165)
-        pins[f"{name}{i}"] = (centre, y + w / 2)
-    left = x + SHORT_REGION
-    bar_bottom, bar_top = (y + w + 0.2, y + w + 0.57) if side == "t" else (y - 0.57, y - 0.2)
-    box("poly", left, min(y - ENDCAP, bar_bottom), left + length, max(y + w + ENDCAP, bar_top))
-    cx = left + length / 2 if contact is None else contact
-    box("poly", min(left, cx - 0.165), bar_bottom, max(left + length, cx + 0.165), bar_top)
-    poly_contact(cx, (bar_bottom + bar_top) / 2)
-    pins[f"{name}g"] = (cx, (bar_bottom + bar_top) / 2)
-    box(IMPLANT[kind], x - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
 
 
 # ------------------------------------------------------------------------------

@@ -185,6 +185,35 @@ def fingers(name, x, y, kind, w, length, gates, contact=None, drop=None):
     return end
 
 
+# Contact regions of a minimum-length gate: the 0.33 um li pads of fingers()
+# would come 0.12 um apart at L = 0.15 um, under the 0.17 um li spacing.
+SHORT_REGION = 0.36
+
+
+def switch(name, x, y, kind, w, length, side, contact=None):
+    """One gate over a diffusion of height w, its bar above ('t') or below ('b').
+
+    Pins: NAME0 and NAME1 at the two contact regions, NAMEg at the gate contact.
+    """
+    end = x + 2 * SHORT_REGION + length
+    box("diff", x, y, end, y + w)
+    cuts = max(1, int((w - 0.12 - CUT) / 0.34 + 1e-9) + 1)
+    first_cut = y + w / 2 - (cuts - 1) * 0.34 / 2
+    for i, centre in enumerate((x + SHORT_REGION / 2, end - SHORT_REGION / 2)):
+        for k in range(cuts):
+            square("licon", centre, first_cut + k * 0.34, CUT)
+        box("li", centre - 0.165, first_cut - 0.165, centre + 0.165, first_cut + (cuts - 1) * 0.34 + 0.165)
+        pins[f"{name}{i}"] = (centre, y + w / 2)
+    left = x + SHORT_REGION
+    bar_bottom, bar_top = (y + w + 0.2, y + w + 0.57) if side == "t" else (y - 0.57, y - 0.2)
+    box("poly", left, min(y - ENDCAP, bar_bottom), left + length, max(y + w + ENDCAP, bar_top))
+    cx = left + length / 2 if contact is None else contact
+    box("poly", min(left, cx - 0.165), bar_bottom, max(left + length, cx + 0.165), bar_top)
+    poly_contact(cx, (bar_bottom + bar_top) / 2)
+    pins[f"{name}g"] = (cx, (bar_bottom + bar_top) / 2)
+    box(IMPLANT[kind], x - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
+
+
 def tap(x0, y0, x1, y1, kind, contacts=True):
     """A tap strip with a row of contacts and li over it."""
     box("tap", x0, y0, x1, y1)
