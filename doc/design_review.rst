@@ -144,3 +144,97 @@ bare MIM unit. The table below keeps its findings in the same form.
        the MIM device, C_F sits beside the input device over grounded
        substrate, and the schematic was given ENC margin before drawing.
      - ``make budget``, and the gain and ENC rows on the extracted core.
+
+3. Pixel findings
+=================
+
+The plan for the pixel (every block drawn, the test-pulse injection, the
+time-over-threshold counter and the supply) was reviewed once, by reading and
+by arithmetic on the kit's models and Liberty files. P3, P4, P5, P9 and P10
+belong to the time-over-threshold step, which is not built yet, and stand
+in the pending list. The table below keeps the findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A rising ``tp`` pushes holes into ``in``, so ``out`` falls and
+       ``hit`` never fires; a ``tp`` parked high and switched by
+       ``tp_en`` injects the whole swing as a false hit.
+     - serious
+     - Electrons on the falling edge of ``tp``. ``tp`` rests at 0 V, where
+       ``tp_en`` may change, rises in 10 us and falls in 5 ns.
+     - Injection bench at every corner and both leakage ends:
+       ``tp_en`` toggled at ``tp`` = 0 V, slow rises, 1500 e- and 600 e-
+       falls (row ``injection_decisions``).
+   * - P2
+     - One MIM unit of C_inj moves an injection-chosen threshold by about
+       29 e- rms, and with the trim quantisation the dispersion reaches
+       about 43 e-.
+     - serious
+     - C_inj is four units drawn as four instances (1.4 %). The locked
+       rows keep their choice of code by detector pulses, and the
+       injection-chosen dispersion is a row of the project's own.
+     - Threshold bench over 30 samples with MIM mismatch, printing both
+       dispersions (rows ``threshold_dispersion`` and
+       ``threshold_dispersion_injection``).
+   * - P3
+     - Hits during readout, or a count running when ``shutter`` falls,
+       corrupt the words shifting through the pixel, and a configuration
+       shift walks every trim code through other pixels' values.
+     - serious
+     - Oscillator gated by ``shutter`` and the mask, shadow configuration
+       register loaded on one strobe, reset that masks the pixel.
+     - Not built yet (pending ``pixel_logic``).
+   * - P4
+     - Oscillators on the analog supply stopping together step it by
+       about 3 mV, which fires every quiet pixel.
+     - serious
+     - ``tot_osc`` and ``pixel_logic`` on ``vddd`` and ``vssd``.
+     - Not built yet (pending ``column_slice``).
+   * - P5
+     - A one-corner timing check misses setup of the counter at the slow
+       corner and hold of the shift path at the fast one.
+     - serious
+     - Setup at the slow and hold at the fast Liberty corner with a 5 %
+       derate, the oscillator clock plus 10 %, two abutted pixels.
+     - Not built yet (pending ``pixel_logic``).
+   * - P6
+     - The ENC cost of C_inj was counted for one unit, not four.
+     - moderate
+     - ``inject`` sits on ``in`` in the fixture of every channel bench,
+       with ``tp_en`` low.
+     - ``enc`` row with ``inject`` attached.
+   * - P7
+     - An isolation row on net charge cannot fail, because the hold switch
+       returns it to zero.
+     - moderate
+     - The row judges the largest charge during and after a 0.5 V step.
+     - ``inject_isolation`` in the injection block's configuration.
+   * - P8
+     - Once the leaves are drawn the wiring between blocks is extracted by
+       nobody, and ideal 135 nA sinks miss the DAC's end splits.
+     - moderate
+     - Estimated loads on ``in``, ``out``, ``vth``, ``trimp`` and
+       ``trimn`` in ``circuits/channel.sp``, and the delay bench also run
+       at 0 and 270 nA.
+     - The channel's rows, and the delay bench's printout at both end
+       splits.
+   * - P9
+     - An asynchronous stop of the ring leaves a runt pulse that can lose
+       half the count at a carry.
+     - moderate
+     - A counter that a runt changes by one count at most.
+     - Not built yet (pending ``tot_osc``).
+   * - P10
+     - The ring alone draws about 10 uW at 200 MHz, and flip-flop leakage
+       at 70 C is 5 to 15 nW each.
+     - moderate
+     - Budgets of 20 uW counting and 0.2 uW between hits.
+     - Not built yet (pending ``tot_osc`` and ``pixel_logic``).
