@@ -416,6 +416,147 @@ states both limits. The same run put the trip point of code 0 at 2.8 mV
 below the baseline at tt, so the global threshold must keep the trimmed
 codes above it.
 
+1.26 Threshold dispersion at the slow hot corner
+------------------------------------------------
+
+The trimmed dispersion was 31.7 e- rms at tt and 42.9 e- at ss_hot over
+the same 30 samples (``signoff sim signoff/catchpulse.toml threshold
+--corner ss_hot --samples 30`` on revision 9f2b296), against 40 e-. One
+trim step was about 107 e- at tt and 146 e- at ss_hot, where the gain is
+lower and U_T larger, and the quantisation of the step alone gives
+step/sqrt(12), 42 e- at ss_hot. The step could not shrink while the
+untrimmed spread (230 e- at tt, 286 e- at ss_hot) needed the range.
+
+Banks of 30 extracted cores and of 30 discriminators with their DACs at
+code 8, run with plain ngspice at tt with the sign-off's mismatch header,
+split the spread. The baseline moved by 6.1 mV rms (7.4 mV with another
+seed), almost all from the transconductor pair, whose 0.5 um fingers sit
+where the kit's threshold mismatch grows fast with narrowing width: a
+diode-connected nfet_01v8 of 0.5 x 1 um at 2 nA spreads by 7.3 mV rms, one
+of 1 x 1 um by 4.5 mV. The discriminator's trip point moved by 4.9 mV rms,
+most of it from the mirror M3/M4 of 1 x 2 um.
+
+The table gives each attempt with the run that judged it. The figures of
+attempt 1 come from the threshold bench with the core extracted, on the
+working tree before the commit that drew the discriminator (discriminator,
+trim DAC and injection block as schematics at ss_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 16 16 16
+
+   * - Attempt
+     - Change
+     - Untrimmed, ss_hot
+     - Trimmed, ss_hot
+     - Trimmed, tt
+   * - 0
+     - none (revision 9f2b296)
+     - 286 e-
+     - 42.9 e-
+     - 31.7 e-
+   * - 1
+     - pair fingers 1 um wide (Ma and Mb W = 2 um), discriminator mirror
+       L = 4 um, trim unit 12 nA, global threshold 33 mV
+     - 155.4 e-
+     - 31.9 e-
+     - 23.8 e-
+
+The wider pair brought the baseline spread of the bank to 3.3 mV rms
+(4.4 mV with the second seed) and the longer mirror the discriminator's to
+3.3 mV (a mirror of 2 x 4 um gave 3.2 mV, and a pair of 8 x 2 um with it
+2.6 mV, which would have loaded ``out``). The untrimmed spread then needs a
+smaller range, and the unit fell from 18 to 12 nA, about 97 e- a step at
+ss_hot. The wider pair costs discharge margin: at ff_cold and 10 nA the
+stability bench gives 50.9 degrees (49.9 under mismatch), down from 56.7,
+and the amplifier loop 69.8 degrees, down from 79.4, with the injection
+capacitance on ``in`` as well (``signoff sim`` of the stability bench at
+ff_cold on the same tree).
+
+1.27 The global threshold moved with the smaller trim unit
+----------------------------------------------------------
+
+With the 12 nA unit and the injection capacitance on ``in``, the untrimmed
+threshold at tt moved from about 1000 e- to about 1150 e- at 40 mV of
+global threshold. At ss_hot it would have sat about 400 e- above the target
+and used most of the trim range below code 8. The fixture's global
+threshold is now 33 mV above ``vref``, which puts code 8 near 1000 e- at
+tt and leaves about six steps below it at ss_hot.
+
+1.28 The threshold bench spent most of its time on DC ramps
+-----------------------------------------------------------
+
+A sample took about 2 minutes of one core, and more than half of it went
+into sixteen DC ramps of ``vth`` over 0.4 V. The DC thresholds only choose
+the code nearest the target, and they rise with the code, so the bench now
+bisects over the codes (seven ramps at most, with code 8 for the pulse
+excess) and ramps over 0.2 V at the same 1 mV/us, which still holds every
+trip point. The repeat check that guards the mismatch draw now measures
+code 8 again at the end of the sample.
+
+1.29 Test-pulse injection
+-------------------------
+
+The injection block was drawn with its four MIM units in a square and the
+switches beside them. The first bench integrated the current of the source
+that holds ``in`` with ngspice's ``integ()``, which was wrong by tens of
+electrons after each breakpoint because the simulator takes first-order
+steps there (a ``tp_en`` toggle read 175 e- where the wiring gives 24 e-).
+The bench now feeds that current into a capacitor of 0.16 fF, so the
+simulator integrates it with its own steps and ``v(q)`` is the charge. Steps
+longer than 20 ps rang on the bottom plates and overstated the open charge
+by about 14 %. The open charge is set by the wiring, not the switches: 0.045
+e- on the schematic and 0.88 e- extracted at tt, most of it ``tp`` coupling
+to the bottom plates, so the ``tp`` riser was moved 1.2 um away from the
+bottom-plate riser, which cut that coupling from 0.21 to 0.14 fF.
+
+With ``in`` held, the edge of ``tp_en`` alone drives a brief spike of 690
+to 1410 e- into ``in`` while the switches change state, which settles to
+about 27 e- through 3.5 aF and 6 aF of wiring from ``tp_en`` and its
+complement. On the channel this spike fires nothing: the injection bench
+toggles ``tp_en`` at ``tp`` = 0 V at every corner and both leakage ends.
+
+The extracted injection capacitance holds 0.96 fF of wiring between ``in``
+and the bottom plates beyond the four units, so an injected pulse gives
+about 9 % more output than C_inj V_tp of the kit's model at tt. The
+equalisation takes its charge from the typical C_inj, and a chip would set
+this scale once against a known source.
+
+1.30 Minimum-length gates in the layout scripts
+-----------------------------------------------
+
+The primitive that draws finger rows puts a 0.33 um li pad on each contact
+region, which leaves 0.12 um between neighbouring pads at L = 0.15 um,
+under the 0.17 um li spacing. The injection block and the discriminator
+therefore draw their switches and inverters with a one-gate primitive of
+0.36 um contact regions, now shared from the layout module, and the trim
+DAC draws its switches with 0.17 um li over the contacts.
+
+1.31 Trim DAC drawn
+-------------------
+
+The sixteen strips of the units and the reference sit in one row in the
+order 3 2 3 1 3 2 3 0 R 3 2 3 1 3 2 3, so bits 1 to 3 have their centroid at
+the centre, with own-diffusion dummies at both ends. The first DNL bench saw
+code 8 still moving by 0.37 LSB at the end of its window: the trapezoidal
+method left the edge current of the switch gates ringing in the source
+current. The bench now uses the gear method and a maximum step of a
+twentieth of a code window. DRC found the implants of the dummies and the
+units 0.3 um apart, the left dummy's gate contact 0.23 um from the tap, a
+met1 notch at the reference's drain, and the inverter gate contacts 0.21 um
+from the tap, each fixed in the script.
+
+1.32 Discriminator drawn
+------------------------
+
+After the first extraction the delay rose to 72.7 to 80.9 ns and failed at
+ss_hot. The first inverter is starved at 60 nA, so the capacitance of its
+output ``hitb`` sets the delay, and the first drawing put each inverter's
+NMOS 6 um below its PMOS, 1.5 fF of wire on ``hitb``. Each NMOS now sits
+under its PMOS on one gate bar, which cut ``hitb`` to about 0.6 fF and the
+delay at tt from 78 to 62 ns. Short li drops between pads closer than
+0.5 um left notches under the spacing rule and are drawn at pad width.
+
 2. Cases checked and found not to hold
 ======================================
 
@@ -430,5 +571,5 @@ after ``setseed`` with another seed, so the case does not hold here.
 ``tests/test_mismatch_reset.py`` runs a diode-connected nfet_01v8 at two
 seeds and across a parameter change with ``reset``, and requires the same
 operating point to 1 uV. The threshold bench still restores the sample's
-seed before every ``reset`` and fails a sample whose first DC trip point
-moved by more than 0.2 mV at its end.
+seed before every ``reset`` and fails a sample whose DC trip point at code 8
+moved by more than 0.2 mV by its end.
