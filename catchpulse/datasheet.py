@@ -145,8 +145,8 @@ def characteristics(limit_files, value_files, revision, pending):
                       for _, value, _ in found[name])
             status = "printed" if "min" not in spec and "max" not in spec else "met" if met else ("missed, stretch" if spec.get("stretch") else
                                         "missed, pending" if name in pending else "missed")
-            kind = "model against extracted core" if name == "model_gain" else (
-                "extracted core" if source == "core" else "extracted core, discriminator and DAC schematic")
+            kind = {"model_gain": "model against extracted blocks", "model_dispersion": "model"}.get(
+                name, "extracted core" if source == "core" else "extracted blocks")
             body.append([spec.get("about", name), limit_text(spec), figure, where, status, kind])
     text = f"{HEADER}\n\nThe figures come from the sign-off run on revision {revision}.\n\n"
     return text + list_table(["Row", "Limit", "Worst", "Where", "Status", "Source"], body, [26, 14, 16, 16, 10, 18])

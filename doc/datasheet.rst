@@ -33,9 +33,12 @@ The channel is built from three blocks, as shown below.
 
 The amplifier (``csa``) is a cascoded PMOS-input stage of 3.1 uA in weak
 inversion with a cascoded NMOS load, for an open-loop gain of about 2800.
-The core (amplifier and feedback) is drawn and every figure of the channel
-below is simulated with its extracted netlist. The discriminator and the
-trim DAC are schematics with estimated wire loads.
+Every block is drawn, and every figure of the channel below is simulated
+with the extracted netlists of the core, the discriminator, the trim DAC and
+the test-pulse injection block, with estimated loads on the wires between
+them, which nobody draws until the pixel is. The injection block sits beside
+the channel with its four MIM units on ``in``, and every bench holds it
+there with ``tp_en`` low.
 
 2. Pins
 =======
@@ -79,6 +82,28 @@ The channel subcircuit ``channel`` has the following pins, in this order.
    * - trim0 to trim3
      - input
      - trim code, trim3 the most significant bit
+   * - vdd, vss
+     - supply
+     - supply and ground
+
+The injection block ``inject`` has the following pins, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Type
+     - Description
+   * - in
+     - analog
+     - top plates of C_inj, on the channel's ``in``
+   * - tp
+     - analog
+     - test-pulse line, at rest 0 V
+   * - tp_en
+     - input
+     - high connects C_inj to ``tp``, low holds it on ``vss``
    * - vdd, vss
      - supply
      - supply and ground
@@ -170,13 +195,13 @@ blocks and must be sourced from ``vdd``. The references are driven through
      - 120 nA
      - 600 nA tail of the discriminator pair
    * - ``ibias_dac``
-     - 18 nA
+     - 12 nA
      - one DAC unit
    * - ``vref``
      - 0.8 V
      - baseline
    * - ``vth - vref``
-     - 40 mV
+     - 33 mV
      - global threshold, about 1000 e- at code 8 and tt
    * - trim code
      - 8
@@ -187,17 +212,91 @@ blocks and must be sourced from ``vdd``. The references are driven through
 
 The table gives each figure of the specification as the worst value over
 the five corners and both leakage ends (0 and 10 nA) where the row applies.
-Each figure names the run that made it and its source: the extracted core
-(with the discriminator and the trim DAC as schematics), or the model.
-Runs named "sign-off" are ``signoff run signoff/catchpulse.toml`` on the
-revision given.
+Each figure names its source: the extracted blocks (core, discriminator,
+trim DAC and injection block, with the estimated loads between them), the
+core's own configuration, or the model. The rows below the specification's
+are the project's own: the injection rows, the dispersion with codes chosen
+by injection, the model's dispersion at every corner and the headroom rows.
 
 .. include:: datasheet_table.rst
 
-The threshold rows come from 30 mismatch samples at tt, each trimmed to the
-code whose pulse threshold lies nearest 1000 e-.
+The threshold rows come from 30 mismatch samples at tt and at ss_hot, each
+trimmed to the code whose pulse threshold lies nearest 1000 e-. The
+sign-off labels the channel's rows "met on the schematic", because the
+inverter that loads ``hit``, a kit standard cell, is simulated from its
+schematic; every block of the channel is simulated from its extracted
+netlist.
 
-5. Model
+5. Test-pulse injection and calibration
+=======================================
+
+5.1 Injection
+-------------
+
+``inject`` holds C_inj, four 1 x 1 um MIM units drawn as four instances so
+that their mismatch draws average (1.4 % rms for the four), with their top
+plates on ``in``. A transmission gate connects the bottom plates to ``tp``
+while ``tp_en`` is high, and an NMOS switch holds them on ``vss`` while it
+is low. Electrons lower ``in``, so they are injected on a falling edge of
+``tp``, and a fall of V_tp injects C_inj V_tp: 1000 e- is about 15 mV at
+tt. C_inj follows the MIM corner, as C_F does, so the output per volt of
+``tp`` moves little with the corner while the charge itself does.
+
+C_inj at each corner is given below, from the kit's model of the four
+units (injection bench of the channel) and from the extracted block, whose
+wiring adds 0.96 fF between ``in`` and the bottom plates at tt (the
+isolation bench of the block's own configuration, which also drives a
+0.5 V fall with ``tp_en`` high). The charge ratio is the output per
+injected electron, counted as C_inj V_tp of the kit's model, over the
+output per detector electron, both at 1500 e-.
+
+CINJ_TABLE
+
+With ``tp_en`` low, a 0.5 V step of ``tp`` with a 5 ns edge moves at most
+ISOLATION_FIGURE of charge into a held ``in`` (row ``inject_isolation``, at
+most 5 e-).
+
+5.2 Sequence
+------------
+
+A test pulse follows the sequence below, which never moves the bottom
+plates while they are connected and ``tp`` is away from 0 V.
+
+1. With ``tp`` at 0 V, set ``tp_en`` high on the pixels to be pulsed. The
+   others keep ``tp_en`` low and see ``tp`` through the open gate only.
+2. Raise ``tp`` to V_tp in about 10 us. The feedback absorbs the rise as a
+   current of C_inj V_tp / 10 us (0.3 nA at 0.3 V), and ``hit`` stays low.
+3. Wait for the baseline, then drop ``tp`` to 0 V with a 5 ns edge, which
+   injects C_inj V_tp of electrons. ``hit`` fires if the charge lies above
+   the pixel's threshold.
+4. Wait for the pulse to end (about 1.6 us at 20000 e-) before the next
+   rise. Change ``tp_en`` only with ``tp`` at 0 V.
+
+The injection bench runs these steps at every corner and both leakage ends:
+``tp_en`` toggled at ``tp`` = 0 V, 10 us rises to 1500 e-, 600 e- and
+0.3 V, and their falls. It requires no hit on the toggles and the rises,
+one hit on the 1500 e- and 0.3 V falls and none on the 600 e- fall (row
+``injection_decisions``, INJECTION_DECISIONS).
+
+5.3 Equalisation
+----------------
+
+A chip finds each pixel's trim code with injected pulses, since it has no
+detector pulse of known charge. For a pixel at a given code, V_tp is
+bisected in eight steps between 250 e- and 2250 e-, counted with the
+typical C_inj of 10.6 fF, and the charge at which ``hit`` starts to fire is
+the pixel's injected threshold. The code whose injected threshold lies
+nearest 1000 e- is chosen. The threshold bench does this at the code
+nearest 1000 e- at DC and its two neighbours, with ``tp`` held at V_tp from
+the start of each run (the state that the slow rise reaches), and then
+measures the chosen code's threshold with detector pulses. The charge scale
+of the injection is that of the typical C_inj, so the codes it chooses sit
+higher by the charge ratio above, which a chip sets once against a known
+source. The dispersion of the detector thresholds at the codes that
+injection chose is EQUALISED_FIGURE (row ``threshold_dispersion_injection``,
+at most 40 e-), against TRIMMED_FIGURE with codes chosen by detector pulses.
+
+6. Model
 ========
 
 ``catchpulse/model.py`` models the charge gain, the noise and the threshold
@@ -206,7 +305,7 @@ errors of the channel. Its parameters come from block simulations that the
 extracted netlist as the other benches. Nothing in it is typed in from a
 result.
 
-5.1 Parameters from block simulations
+6.1 Parameters from block simulations
 -------------------------------------
 
 The bench takes each parameter from one block run, as listed below.
@@ -254,7 +353,7 @@ The bench takes each parameter from one block run, as listed below.
      - one discriminator driven with the model's 1000 e- pulse shape,
        bisected on its amplitude
 
-5.2 Equations
+6.2 Equations
 -------------
 
 The static charge gain is G_0 = 1/C_F x 1/(1 + C_T/(A_0 C_F)) with
@@ -282,7 +381,7 @@ epsilon(Q) = 1/2 erfc((Q_thr - Q)/(sqrt 2 sigma)), with sigma the ENC and the
 trimmed dispersion in quadrature, so that 50 % falls at Q_thr and 99 % at
 Q_thr + 2.33 sigma.
 
-5.3 Agreement with the transistors
+6.3 Agreement with the transistors
 ----------------------------------
 
 The model is compared with the transistors on the charge gain, the row
@@ -299,7 +398,7 @@ every corner. Its trimmed
 dispersion at tt (30.5 e-) and its threshold at code 8 (982 e-) lie near
 the threshold bench's 31.7 e- and the 988 e- of the behaviour runs.
 
-5.4 Planted fault
+6.4 Planted fault
 -----------------
 
 The sign-off applies a deliberate slip to a copy of the trim DAC, the gates
@@ -309,7 +408,7 @@ model bench at tt the model's threshold at code 8 moves from 982 e- to
 65 e-, and its trim range from 1682 e- to -104 e-, because the codes no
 longer rise in order. The sign-off on revision ad0c4f1 caught it.
 
-6. Typical curves
+7. Typical curves
 =================
 
 The figures below come from transistor runs of the whole channel and from
@@ -317,7 +416,7 @@ the model.
 
 .. include:: curves.rst
 
-7. Behaviour outside the specification rows
+8. Behaviour outside the specification rows
 ===========================================
 
 The following figures come from ``make behaviour`` on revision b98a9e7 and
@@ -370,25 +469,71 @@ appears in the same way, and 1 nA in 1 ns fires ``hit`` before the loop
 pulls ``out`` back. Code 0 trips 2.8 mV below the baseline at tt, so the
 global threshold must place the trimmed codes above it.
 
-8. Layout
+9. Layout
 =========
 
-The core is drawn by ``layout/core.py`` (gdstk) and measures 66.2 x 58.0 um.
-The input device has four fingers. The pair Ma/Mb is placed ABBA with its
-own dummies, the mirror units are interleaved in one row with dummies at
-both ends, and the load reference sits in the middle of the load units.
-C_F sits beside the input device over grounded substrate. The extracted
-wiring is 0.19 fF between ``in`` and ``out`` outside C_F, 2.68 fF from
-``in`` to other nets, 5.82 fF on ``out`` and 1.68 fF on the pair's tail
-(``make budget`` on revision 7aa672b). The core passed DRC (KLayout and
-Magic) with no error and matched in LVS (``signoff run signoff/core.toml``).
+Each block is drawn by its own gdstk script in ``layout/``, with a
+placement table and straight or L-shaped wires between named pins, and has
+its own sign-off configuration that runs DRC (KLayout and Magic), LVS and
+the row on the block alone. The areas below are the sign-off's
+``CELL.area_um2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Block
+     - Area
+     - Matching
+   * - core
+     - 3836.4 um2
+     - pair Ma/Mb ABBA with own dummies, mirror units interleaved in one
+       row with dummies at both ends, load reference in the middle of the
+       load units, C_F beside the input device over grounded substrate
+   * - discriminator
+     - 231.2 um2
+     - input pair M1/M2 as two fingers each in an ABBA row with
+       own-diffusion dummies, mirror M3/M4 side by side, the five tail
+       units and their reference interleaved in one row
+   * - trim_dac
+     - 504.5 um2
+     - the 15 units and the reference in one common-centroid row (order 3 2
+       3 1 3 2 3 0 R 3 2 3 1 3 2 3), dummies at both ends
+   * - inject
+     - 86.1 um2
+     - the four C_inj units in a square, the switches beside them, ``tp``
+       kept away from the bottom-plate riser
+   * - sum
+     - 4658.2 um2
+     -
+
+The extracted wiring of the core is 0.20 fF between ``in`` and ``out``
+outside C_F (budget 0.3 fF), 2.73 fF from ``in`` to other nets (5 fF),
+5.93 fF on ``out`` (10 fF) and 1.84 fF on the pair's tail (3 fF), from
+``make budget`` on revision 25ccb47. Every configuration passed DRC with no
+error and matched in LVS in the sign-off run of REVISION. The wiring between
+the blocks is not drawn yet, and ``circuits/channel.sp`` carries estimated
+loads of 1 fF on ``in`` and 2 fF each on ``out``, ``vth``, ``trimp`` and
+``trimn`` for it.
 
 .. figure:: core_layout.png
 
-   The drawn core, made by ``make layout-plot`` from ``build/gds/core.gds``.
+   The core, made by ``make layout-plot`` from ``build/gds/core.gds``.
 
-9. Changes from the 65 nm front end
-===================================
+.. figure:: discriminator_layout.png
+
+   The discriminator.
+
+.. figure:: trim_dac_layout.png
+
+   The trim DAC.
+
+.. figure:: inject_layout.png
+
+   The injection block.
+
+10. Changes from the 65 nm front end
+====================================
 
 The channel ports a low-power 65 nm front end, and three changes follow
 from SKY130.

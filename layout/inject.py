@@ -4,7 +4,7 @@
 
 from __future__ import annotations
 
-from sky130 import box, begin, label, mim, point, rail, switch, tap, via, wire, write
+from sky130 import box, begin, label, mim, point, rail, short, switch, tap, via, wire, write
 
 begin("inject")
 
@@ -43,13 +43,17 @@ rail(1.2, 5.7, VDD_Y)
 DEVICES = [
     ("tn", 1.4, N_TOP - 0.42, "n", 0.42, 0.15, "t", None),     # transmission gate, tp on the left
     ("tp", 1.4, P_BOTTOM,     "p", 0.84, 0.15, "b", None),
-    ("h",  3.0, N_TOP - 1.0,  "n", 1.0,  0.15, "t", None),     # hold switch
     ("in", 4.6, N_TOP - 0.42, "n", 0.42, 0.15, "t", None),     # enable inverter
     ("ip", 4.6, P_BOTTOM,     "p", 0.84, 0.15, "b", None),
 ]
 
 for device in DEVICES:
     switch(*device)
+
+# hold switch, four fingers of 1.5 um under the edge of the bottom plate
+HOLD = (6.1, N_TOP - 1.5)
+HOLD_GATE_X = 6.55
+short("h", *HOLD, "n", 1.5, "tttt", {"t": HOLD_GATE_X})
 
 units = [mim(MIM[0] + i * PITCH, MIM[1] + j * PITCH) for j in (0, 1) for i in (0, 1)]
 
@@ -62,7 +66,7 @@ box("met3", MIM[0] - 0.14, MIM[1] - 0.14, MIM[0] + PITCH + 1.14, MIM[1] + PITCH 
 # ------------------------------------------------------------------------------
 
 # vss and vdd
-for name in ("h1", "in0"):
+for name in ("h0", "h2", "h4", "in0"):
     wire("li", point(name), (point(name)[0], VSS_Y))
 wire("li", point("ip0"), (point("ip0")[0], VDD_Y))
 
@@ -73,11 +77,14 @@ for name in ("tn0", "tp0"):
 wire("met1", (TP_X, point("tn0")[1]), (TP_X, point("tp0")[1]))
 
 # bot: drains of the gate and of the hold switch, bottom plate
-wire("li", point("tn1"), (point("h0")[0], point("tn1")[1]), point("h0"))
 via(*point("tn1"), "met2")
 via(*point("tp1"), "met2")
-wire("met2", point("tp1"), (point("tp1")[0], BOT_Y), (MIM[0] - 0.6, BOT_Y))
+wire("met2", point("tp1"), (point("tp1")[0], BOT_Y), (point("h1")[0], BOT_Y), point("h1"), point("h3"))
 via(MIM[0] - 0.6, BOT_Y, "met3", bottom="met2")
+for name in ("h1", "h3"):
+    via(*point(name), "met2")
+# met2 filled between the bottom-plate via and the hold drains, so no notch stays
+box("met2", MIM[0] - 0.785, BOT_Y - 0.185, point("h1")[0] + 0.1, BOT_Y + 0.185)
 
 # tp_en: gates of the inverter and of the gate's NMOS
 wire("li", point("tng"), (point("tng")[0], TP_EN_Y), (point("ing")[0], TP_EN_Y), point("ing"), point("ipg"))
@@ -89,10 +96,10 @@ out_x = point("in1")[0]
 via(*point("in1"), "met1")
 via(*point("ip1"), "met1")
 wire("met1", point("in1"), point("ip1"))
-for name in ("tpg", "hg"):
+for name in ("tpg", "ht"):
     via(*point(name), "met1")
     wire("met1", point(name), (point(name)[0], TP_EN_B_Y))
-wire("met1", (point("tpg")[0], TP_EN_B_Y), (out_x, TP_EN_B_Y))
+wire("met1", (point("tpg")[0], TP_EN_B_Y), (point("ht")[0], TP_EN_B_Y))
 
 # in: top plates joined on met4, down to met2 beyond the bottom plate
 (left_low, right_low, left_high, right_high) = units

@@ -214,6 +214,41 @@ def switch(name, x, y, kind, w, length, side, contact=None):
     box(IMPLANT[kind], x - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
 
 
+def short(name, x, y, kind, w, gates, contact, drop=0.2):
+    """Diffusion of height w crossed by L = 0.15 um fingers, with the pins of fingers().
+
+    The contacts get 0.17 um of li, because the 0.33 um pads of fingers() come
+    within 0.12 um of each other at this gate length.
+    """
+    length = 0.15
+    count = len(gates)
+    end = x + (count + 1) * REGION + count * length
+    box("diff", x, y, end, y + w)
+    cuts = max(1, int((w - 0.12 - CUT) / 0.34 + 1e-9) + 1)
+    first = y + w / 2 - (cuts - 1) * 0.34 / 2
+    last = first + (cuts - 1) * 0.34
+    for i in range(count + 1):
+        centre = x + REGION / 2 + i * (REGION + length)
+        for k in range(cuts):
+            square("licon", centre, first + k * 0.34, CUT)
+        box("li", centre - CUT / 2, first - 0.18, centre + CUT / 2, last + 0.18)
+        pins[f"{name}{i}"] = (centre, y + w / 2)
+    bars = {"t": (y + w + drop, y + w + drop + 0.37), "b": (y - drop - 0.37, y - drop)}
+    for side in set(gates):
+        lefts = [x + REGION + j * (REGION + length) for j, g in enumerate(gates) if g == side]
+        bar_bottom, bar_top = bars[side]
+        for left in lefts:
+            if side == "t":
+                box("poly", left, y - 0.15, left + length, bar_top)
+            else:
+                box("poly", left, bar_bottom, left + length, y + w + 0.15)
+        cx = contact[side]
+        box("poly", min(lefts[0], cx - 0.165), bar_bottom, max(lefts[-1] + length, cx + 0.165), bar_top)
+        poly_contact(cx, (bar_bottom + bar_top) / 2)
+        pins[f"{name}{side}"] = (cx, (bar_bottom + bar_top) / 2)
+    box(IMPLANT[kind], x - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
+
+
 def tap(x0, y0, x1, y1, kind, contacts=True):
     """A tap strip with a row of contacts and li over it."""
     box("tap", x0, y0, x1, y1)

@@ -7,7 +7,9 @@ capacitor. A transconductor discharges the capacitor at a fixed slope and
 absorbs up to 15 nA of sensor leakage through an integrating loop, so the
 baseline does not move with leakage. A discriminator with a 4-bit trim DAC
 compares the amplifier output with a global threshold, and `hit` stays high
-while the pulse is above it.
+while the pulse is above it. A test-pulse injection block beside the channel
+puts a known charge on the input, so that a chip can equalise the thresholds
+of its pixels.
 
 The front end is a port of a low-power 65 nm design. Three things changed on
 the way. The supply is 1.8 V. The feedback capacitor is one drawable
@@ -17,15 +19,19 @@ device's gm/ID to about 15 /V and raises the noise of the compensation
 source.
 
 ```
-                 vref                                 vth
-                  │                                    │
- sensor   in  ┌───┴──────────────────────┐  out  ┌─────┴─────────┐  hit
- 50 fF ──────►┤ core                     ├──────►┤ discriminator ├──────►
- ileak        │  csa      amplifier      │       └─────▲─────────┘
-              │  feedback C_F, pair, X   │             │ trimp, trimn
-              └──────────────────────────┘       ┌─────┴─────────┐
-                                                 │ trim_dac      ├◄── trim[3:0]
-                                                 └───────────────┘
+             tp  tp_en
+              │   │
+          ┌───┴───┴───┐
+          │ inject    │ C_inj, 4 MIM units
+          └─────┬─────┘      vref                          vth
+                │              │                            │
+ sensor    in   │  ┌───────────┴──────────────┐  out  ┌─────┴─────────┐  hit
+ 50 fF ─────────┴─►┤ core                     ├──────►┤ discriminator ├──────►
+ ileak             │  csa      amplifier      │       └─────▲─────────┘
+                   │  feedback C_F, pair, X   │             │ trimp, trimn
+                   └──────────────────────────┘       ┌─────┴─────────┐
+                                                      │ trim_dac      ├◄── trim[3:0]
+                                                      └───────────────┘
 ```
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics
@@ -48,13 +54,28 @@ ports, in this order.
 | ibias_csa | current in | 320 nA, amplifier bias |
 | ibias_fb | current in | 4 nA, transconductor tail |
 | ibias_disc | current in | 120 nA, discriminator bias |
-| ibias_dac | current in | 18 nA, trim DAC unit |
+| ibias_dac | current in | 12 nA, trim DAC unit |
 | trim0 to trim3 | input | trim code, trim3 the most significant bit |
 | vdd, vss | supply | 1.7 V to 1.9 V, ground |
 
 The bias currents are sunk by diode-connected NMOS devices inside the
 blocks. The benches source them from `vdd`, so the supply power includes
 the references, and drive `vref`, `vth` and the trim bits through 10 kOhm.
+The global threshold `vth - vref` is 33 mV, which puts the untrimmed
+threshold near 1000 e- at typical.
+
+The injection block `inject` in `circuits/inject.sp` sits beside the
+channel with its top plates on `in`, and has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| in | analog | top plates of C_inj, on the channel's `in` |
+| tp | analog | test-pulse line, rests at 0 V; a 5 ns fall injects C_inj V_tp of electrons |
+| tp_en | input | high connects C_inj to `tp`, low holds it on `vss` |
+| vdd, vss | supply | supply and ground |
+
+Every bench of the channel has `inject` on `in` with `tp_en` low. The
+calibration procedure is in the datasheet, section 5.
 
 ## Results
 
@@ -114,8 +135,8 @@ channel's behaviour outside the rows are in the datasheet.
 ## Running it
 
 Two commands set up and run everything on a fresh machine, from the
-repository root. Each creates the Python environment and draws the core
-when they are missing.
+repository root. Each creates the Python environment and draws the four
+blocks when they are missing.
 
     make channel          # main job: the whole channel at typical, hit decisions and pulse figures
     make test             # unit tests, then signoff run on each configuration in signoff/
@@ -129,8 +150,8 @@ Further targets serve design work and are not part of CI.
 
 | Target | Result |
 |---|---|
-| `make layout` | `build/gds/core.gds`, drawn by `layout/core.py` |
-| `make layout-plot` | `doc/core_layout.png` from the GDS |
+| `make layout` | `build/gds/BLOCK.gds` of the core, the discriminator, the trim DAC and the injection block, each drawn by `layout/BLOCK.py` |
+| `make layout-plot` | `doc/BLOCK_layout.png` from each GDS |
 | `make budget` | extraction of the drawn core against its capacitance budget |
 | `make crossings` | the shortest benches at the crossings of the operating ranges, written to `doc/crossings.rst` |
 | `make plots` | datasheet curves from transistor runs (pulse shapes, peak, time over threshold, trim), written to `doc/` with `doc/curves.rst` |
@@ -154,12 +175,12 @@ The table below lists where each part lives.
 
 | Path | Content |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block: csa, feedback, core, discriminator, trim_dac, channel |
-| `layout/` | gdstk script of the core and its plot |
+| `circuits/` | one hand-written SPICE subcircuit a block: csa, feedback, core, discriminator, trim_dac, inject, channel |
+| `layout/` | one gdstk script a drawn block, the layers, rules and drawing primitives they share (`sky130.py`), and the plot script |
 | `benches/` | ngspice decks of the benches and their shared fixture |
 | `catchpulse/` | gm/ID extraction, pulse trains, measurements, bench post-processing, threshold search, the model and its bench, extraction budget, crossings, curves, behaviour and datasheet reports |
 | `gmid/` | generated gm/ID tables |
-| `signoff/` | sign-off configurations of the channel and of the drawn core, locked limits and the pending list |
+| `signoff/` | sign-off configurations of the channel and of each drawn block, locked limits and the pending list |
 | `crossings/` | configuration of the crossings run, kept out of `signoff/` so that CI does not run it |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | the datasheet, its curves and tables, design review findings, design notes, crossings and behaviour reports |
