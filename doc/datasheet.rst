@@ -248,13 +248,44 @@ wiring adds 0.96 fF between ``in`` and the bottom plates at tt (the
 isolation bench of the block's own configuration, which also drives a
 0.5 V fall with ``tp_en`` high). The charge ratio is the output per
 injected electron, counted as C_inj V_tp of the kit's model, over the
-output per detector electron, both at 1500 e-.
+output per detector electron, both at 1500 e-. The open charge is the
+largest charge into a held ``in`` while ``tp`` steps by 0.5 V with a 5 ns
+edge and ``tp_en`` is low (row ``inject_isolation``, at most 5 e-).
 
-CINJ_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
 
-With ``tp_en`` low, a 0.5 V step of ``tp`` with a 5 ns edge moves at most
-ISOLATION_FIGURE of charge into a held ``in`` (row ``inject_isolation``, at
-most 5 e-).
+   * - Corner
+     - C_inj, kit's model
+     - C_inj, extracted
+     - Charge ratio
+     - Open charge
+   * - tt
+     - 10.58 fF
+     - 11.54 fF
+     - RATIO_TT
+     - 0.21 e-
+   * - ss_hot
+     - 13.83 fF
+     - 14.78 fF
+     - RATIO_SSH
+     - 0.34 e-
+   * - ss_cold
+     - 13.83 fF
+     - 14.78 fF
+     - RATIO_SSC
+     - 0.26 e-
+   * - ff_cold
+     - 7.92 fF
+     - 8.88 fF
+     - RATIO_FFC
+     - 0.12 e-
+   * - ff_hot
+     - 7.92 fF
+     - 8.88 fF
+     - RATIO_FFH
+     - 0.17 e-
 
 5.2 Sequence
 ------------

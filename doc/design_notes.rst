@@ -529,8 +529,9 @@ The primitive that draws finger rows puts a 0.33 um li pad on each contact
 region, which leaves 0.12 um between neighbouring pads at L = 0.15 um,
 under the 0.17 um li spacing. The injection block and the discriminator
 therefore draw their switches and inverters with a one-gate primitive of
-0.36 um contact regions, now shared from the layout module, and the trim
-DAC draws its switches with 0.17 um li over the contacts.
+0.36 um contact regions, and the trim DAC's switches and the injection
+block's hold switch are rows of minimum-length fingers with 0.17 um of li
+over the contacts. Both primitives are shared from the layout module.
 
 1.31 Trim DAC drawn
 -------------------
@@ -556,6 +557,26 @@ NMOS 6 um below its PMOS, 1.5 fF of wire on ``hitb``. Each NMOS now sits
 under its PMOS on one gate bar, which cut ``hitb`` to about 0.6 fF and the
 delay at tt from 78 to 62 ns. Short li drops between pads closer than
 0.5 um left notches under the spacing rule and are drawn at pad width.
+
+1.33 C_inj behind the hold switch broke the stability bench
+---------------------------------------------------------
+
+The sign-off run of revision 25ccb47 gave no stability figure at tt,
+ss_hot, ss_cold and ff_hot. The stability bench reads the input
+capacitance where every loop has died, over the top decade of its sweep
+(1 to 10 GHz), and requires it to vary by less than 2 %. With the
+injection block on ``in``, C_inj reached ``in`` through the hold switch,
+about 0.9 kOhm at W = 1 um, so the capacitance at ``in`` fell from 85.4 fF
+at 1 GHz to 82.0 fF at 10 GHz at tt (4.2 %); at ff_cold the stronger switch
+kept it inside. A schematic with W = 6 um met the check at tt and ss_hot,
+and W = 1 um missed it by the same amount (``signoff sim`` of the stability
+bench). The hold switch is now four fingers of 1.5 um under the edge of the
+bottom plate, about 150 Ohm. It also holds the plates stiller while ``tp``
+moves: the open charge of the isolation bench fell from 0.88 to 0.21 e- at
+tt (``signoff run signoff/inject.toml`` on the working tree before the
+commit that widened the switch). The same run found the planted trim fault
+no longer applied, because the comments on its switch lines had changed
+with the 12 nA unit; the patch was made again from the current files.
 
 2. Cases checked and found not to hold
 ======================================

@@ -200,4 +200,4 @@ def test_project_crossings_configuration_reads():
     corners, rows = crossings.read_configuration(REPOSITORY / "crossings/crossings.toml")
     assert len(corners) == 8
     assert {row.bench for row in rows} == {"pulse", "noise", "channel", "power", "threshold",
-                                           "stability", "startup"}
+                                           "stability", "startup", "injection", "disc_delay", "inject_off"}
