@@ -264,27 +264,27 @@ edge and ``tp_en`` is low (row ``inject_isolation``, at most 5 e-).
    * - tt
      - 10.58 fF
      - 11.54 fF
-     - RATIO_TT
+     - 1.097
      - 0.21 e-
    * - ss_hot
      - 13.83 fF
      - 14.78 fF
-     - RATIO_SSH
+     - 1.072
      - 0.34 e-
    * - ss_cold
      - 13.83 fF
      - 14.78 fF
-     - RATIO_SSC
+     - 1.072
      - 0.26 e-
    * - ff_cold
      - 7.92 fF
      - 8.88 fF
-     - RATIO_FFC
+     - 1.135
      - 0.12 e-
    * - ff_hot
      - 7.92 fF
      - 8.88 fF
-     - RATIO_FFH
+     - 1.132
      - 0.17 e-
 
 5.2 Sequence
@@ -307,7 +307,8 @@ The injection bench runs these steps at every corner and both leakage ends:
 ``tp_en`` toggled at ``tp`` = 0 V, 10 us rises to 1500 e-, 600 e- and
 0.3 V, and their falls. It requires no hit on the toggles and the rises,
 one hit on the 1500 e- and 0.3 V falls and none on the 600 e- fall (row
-``injection_decisions``, INJECTION_DECISIONS).
+``injection_decisions``), and made no wrong decision at any corner in the
+sign-off run of revision a35b342.
 
 5.3 Equalisation
 ----------------
@@ -324,8 +325,11 @@ measures the chosen code's threshold with detector pulses. The charge scale
 of the injection is that of the typical C_inj, so the codes it chooses sit
 higher by the charge ratio above, which a chip sets once against a known
 source. The dispersion of the detector thresholds at the codes that
-injection chose is EQUALISED_FIGURE (row ``threshold_dispersion_injection``,
-at most 40 e-), against TRIMMED_FIGURE with codes chosen by detector pulses.
+injection chose is 34.5 e- rms at tt (row ``threshold_dispersion_injection``,
+at most 40 e-), against 30.2 e- with codes chosen by detector pulses, over
+the same 30 samples in the sign-off run of revision a35b342. The injection
+chose a code one step higher than the detector pulses on average, and its
+detector thresholds lie at 1077 e- on average.
 
 6. Model
 ========
@@ -425,19 +429,29 @@ The model follows the transistors' charge gain to within 1 % at every
 corner, including the growth of the amplitude per electron from 200 to
 2000 e- that the charge drawn from ``in`` by the pair's tail gives (section
 1.23 of the design notes), and their ENC to within 3.5 %, below it at
-every corner. Its trimmed
-dispersion at tt (30.5 e-) and its threshold at code 8 (982 e-) lie near
-the threshold bench's 31.7 e- and the 988 e- of the behaviour runs.
+every corner. Its threshold at code 8 (928 e- at tt, 1131 e- at ss_hot)
+lies within 6 e- of the mean of the threshold bench's 30 samples (930 and
+1136 e-), and its untrimmed dispersion (138 and 172 e-) about 15 % above
+theirs (120 and 150 e-). Its trimmed dispersion (20.8 e- at tt, 28.6 e- at
+ss_hot) lies below the samples' 30.2 and 33.7 e-, because it treats the
+pixel's offset as one shift of all sixteen codes and leaves out the
+mismatch of the steps themselves. It is held to 40 e- at every corner as a
+row of the project's own (``model_dispersion``), which watches the corners
+without transistor samples. Over the corners the sixteen codes span 810 to
+1519 e-, at least 1.2 times six untrimmed sigmas (model bench, sign-off run
+of revision a35b342).
 
 6.4 Planted fault
 -----------------
 
 The sign-off applies a deliberate slip to a copy of the trim DAC, the gates
-of the top bit's two steering switches swapped, and requires the row
-``hit_typical`` to fail. Code 8 then trips 3.3 mV below the baseline. In the
-model bench at tt the model's threshold at code 8 moves from 982 e- to
-65 e-, and its trim range from 1682 e- to -104 e-, because the codes no
-longer rise in order. The sign-off on revision ad0c4f1 caught it.
+of the top bit's two steering switches swapped in the schematic and in the
+layout script alike, and requires the row ``hit_typical`` to fail. Code 8
+then trips like code 0, about 600 e- low. In the model bench at tt the
+model's threshold at code 8 moves from 928 e- to 324 e-, and its trim range
+from 1113 e- to -72 e-, because the codes no longer rise in order (model
+bench on a patched copy of revision 3207495 against the sign-off run of
+a35b342). The sign-off run of revision a35b342 caught it.
 
 7. Typical curves
 =================
@@ -452,8 +466,13 @@ the model.
 
 The following figures come from ``make behaviour`` on revision b98a9e7 and
 from the curve runs of ``make plots`` on revision ad0c4f1, at trim code 8
-and the bench's global threshold, on nominal devices. Their sources are the
-extracted core with the discriminator and the trim DAC as schematics.
+and the bench's global threshold of that time (40 mV), on nominal devices.
+Their sources are the extracted core with the discriminator and the trim
+DAC as schematics. Neither was run again after the pixel changes (wider
+pair, 12 nA trim unit, 33 mV global threshold, the injection block on
+``in``, every block drawn), so the charge thresholds below belong to the
+earlier channel, and the steps and the double-pulse figures are expected to
+move little.
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +561,7 @@ The extracted wiring of the core is 0.20 fF between ``in`` and ``out``
 outside C_F (budget 0.3 fF), 2.73 fF from ``in`` to other nets (5 fF),
 5.93 fF on ``out`` (10 fF) and 1.84 fF on the pair's tail (3 fF), from
 ``make budget`` on revision 25ccb47. Every configuration passed DRC with no
-error and matched in LVS in the sign-off run of REVISION. The wiring between
+error and matched in LVS in the sign-off run of revision a35b342. The wiring between
 the blocks is not drawn yet, and ``circuits/channel.sp`` carries estimated
 loads of 1 fF on ``in`` and 2 fF each on ``out``, ``vth``, ``trimp`` and
 ``trimn`` for it.
@@ -576,13 +595,13 @@ and the pair device 0.24 V at the worst corner (rows
 about 850 mV above the baseline before it compresses.
 
 The feedback capacitor is one drawable 1 x 1 um MIM unit of 2.65 fF, with
-0.19 fF of wiring beside it. A smaller unit is not drawable, so the charge
-gain is set by C_F at about 52 uV/e- at tt, and a 20000 e- pulse reaches
+0.20 fF of wiring beside it. A smaller unit is not drawable, so the charge
+gain is set by C_F at about 51 uV/e- at tt, and a 20000 e- pulse reaches
 the top of the swing.
 
 SKY130's PMOS devices have a subthreshold slope factor of about 2.2 and a
 higher flicker noise. The input device therefore reaches only about 16 /V
 of gm/ID and the compensation source stays noisy. The ENC at 50 fF and
-10 nA is 116 e- at tt and 134 e- at ss_hot, above the 80 e- aimed at in the
-stretch row. Its largest terms are the leakage shot noise and the
+10 nA is 121 e- at tt and 138 e- at ss_hot with the injection block on
+``in``, above the 80 e- aimed at in the stretch row. Its largest terms are the leakage shot noise and the
 compensation source (section 1.9 of the design notes).

@@ -303,7 +303,8 @@ the schematic and the drawn core alike, and still fails the startup row
 are a schematic slip that LVS finds against the layout, so that fault moved
 to the core's configuration. The hit rows are guarded by a fault in a block
 that is not drawn, the discriminator's inputs swapped, which gave 4 wrong
-decisions at tt.
+decisions at tt. Once the discriminator and the trim DAC were drawn too,
+the same held for their faults (section 1.34).
 
 1.22 Crossings of the operating ranges
 --------------------------------------
@@ -437,9 +438,12 @@ of 1 x 1 um by 4.5 mV. The discriminator's trip point moved by 4.9 mV rms,
 most of it from the mirror M3/M4 of 1 x 2 um.
 
 The table gives each attempt with the run that judged it. The figures of
-attempt 1 come from the threshold bench with the core extracted, on the
+attempt 1 come from ``signoff sim`` of the threshold bench over 30 samples, on the
 working tree before the commit that drew the discriminator (discriminator,
-trim DAC and injection block as schematics at ss_hot).
+trim DAC and injection block as schematics at ss_hot; at tt the core, the
+trim DAC and the injection block were drawn). With every block drawn, the
+sign-off run of revision a35b342 gave 33.7 e- at ss_hot and 30.2 e- at tt,
+with 150 e- and 120 e- untrimmed, and the row is met at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +563,7 @@ delay at tt from 78 to 62 ns. Short li drops between pads closer than
 0.5 um left notches under the spacing rule and are drawn at pad width.
 
 1.33 C_inj behind the hold switch broke the stability bench
----------------------------------------------------------
+-----------------------------------------------------------
 
 The sign-off run of revision 25ccb47 gave no stability figure at tt,
 ss_hot, ss_cold and ff_hot. The stability bench reads the input
@@ -577,6 +581,22 @@ tt (``signoff run signoff/inject.toml`` on the working tree before the
 commit that widened the switch). The same run found the planted trim fault
 no longer applied, because the comments on its switch lines had changed
 with the 12 nA unit; the patch was made again from the current files.
+
+1.34 Faults of the drawn discriminator and trim DAC
+--------------------------------------------------
+
+With both blocks drawn, a patch of ``circuits/discriminator.sp`` or
+``circuits/trim_dac.sp`` alone no longer reaches the channel's benches,
+which simulate the extracted blocks. Both faults are now one slip in both
+views, rebuilt with ``make layout``: the discriminator's pair fingers join
+each other's gate bar, and the top trim bit's switch column takes its gates
+the other way round. On patched copies the channel bench at tt gave 1 wrong
+decision at each leakage end for each of them, against none without them
+(``signoff sim`` of the channel bench), and the sign-off run of revision
+a35b342 caught both. The trim DAC's own configuration holds a layout fault
+that a designer could draw, a unit of the top bit with its drain on the
+bit 2 sum line, which LVS reports as 2.5 and 3.5 um of unit width on those
+lines against 2 and 4 um.
 
 2. Cases checked and found not to hold
 ======================================

@@ -79,58 +79,82 @@ calibration procedure is in the datasheet, section 5.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/catchpulse.toml`
-and one of `signoff run signoff/core.toml` on revision ad0c4f1, in `.ci/run`
-on a fresh clone, and the same run on revision a1ede11 gave the same figures.
-The rows other than the model's gave the same figures on revision 0269f9d. The core
-(amplifier and transconductor feedback) is drawn by `layout/core.py` and
-simulated from its extracted netlist (capacitance only). The discriminator
-and the trim DAC are not drawn yet and are simulated as schematics with
-estimated wire loads. Each row gives the worst value over the five corners
-(tt, ss_hot, ss_cold, ff_cold, ff_hot) and both leakage ends (0 and 10 nA)
-where the row applies, and the corner where it occurs.
+Every figure below comes from one run of `.ci/run` on a fresh clone of
+revision a35b342 with an empty HOME, which ran `make test`: the unit tests
+and `signoff run` on each of the five configurations. Every block is drawn
+and simulated from its extracted netlist (capacitance only): the core, the
+discriminator, the trim DAC and the injection block, with estimated loads on
+the wires between them. Each row gives the worst value over the five
+corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both leakage ends (0 and
+10 nA) where the row applies, and the corner where it occurs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Charge gain, 200 to 2000 e- fit | 35 to 75 uV/e- | 41.2 uV/e- (52.1 at tt) | ss_hot, 0 nA | extracted core |
-| Charge gain of the core alone | 35 to 75 uV/e- | 41.2 uV/e- | ss_hot, 0 nA | extracted core |
-| ENC, 50 fF and 10 nA | at most 150 e- rms | 134.3 e- rms | ss_hot | extracted core |
-| ENC, stretch | at most 80 e- rms | 134.3 e- rms, missed | ss_hot | extracted core |
-| Gain nonlinearity, 200 to 2000 e- | at most 2 % | 1.21 % | ff_cold, 0 nA | extracted core |
-| Peaking time at 1000 e- | at most 400 ns | 56.2 ns | ss_hot, 0 nA | extracted core |
-| Threshold dispersion after trim | at most 40 e- rms | 31.7 e- rms | tt, 30 mismatch samples | extracted core |
-| Threshold dispersion before trim (code 8) | printed | 229.9 e- rms | tt, 30 mismatch samples | extracted core |
-| Power, bias included, 10 nA | at most 10 uW | 8.73 uW | tt | extracted core |
-| Wrong hit decisions, typical | 0 | 0 | tt, both leakage ends | extracted core |
-| Wrong hit decisions, every corner | 0 | 0 | all corners | extracted core |
-| Wrong hit decisions after trim, 800 and 1200 e- | 0 | 0 | tt, 30 mismatch samples | extracted core |
-| Phase margin, amplifier loop | at least 45 deg | 79.4 deg (78.5 under mismatch) | ff_cold, 0 nA | extracted core |
-| Phase margin, discharge loop | at least 45 deg | 56.7 deg (55.9 under mismatch) | ff_cold, 10 nA | extracted core |
-| Phase margin, leakage loop | at least 45 deg | 90.6 deg (90.6 under mismatch) | ff_cold, 0 nA | extracted core |
-| Baseline settling after power-up | at most 5000 us | 904 us | ss_cold, 0 nA | extracted core |
-| Compensation source above saturation | at least 0.1 V | 0.57 V | ff_hot, 10 nA | extracted core |
-| Pair device Ma above saturation | at least 0.1 V | 0.24 V | ss_cold, 10 nA | extracted core |
-| Model against transistors, charge gain | at most 5 % | 0.98 % | tt | model against extracted core |
+| Charge gain, 200 to 2000 e- fit | 35 to 75 uV/e- | 40.0 uV/e- (50.8 at tt) | ss_hot, 0 nA | extracted blocks |
+| Charge gain of the core alone | 35 to 75 uV/e- | 40.7 uV/e- (51.9 at tt) | ss_hot, 0 nA | extracted core |
+| ENC, 50 fF and 10 nA | at most 150 e- rms | 138.4 e- rms | ss_hot | extracted blocks |
+| ENC, stretch | at most 80 e- rms | 138.4 e- rms, missed | ss_hot | extracted blocks |
+| Gain nonlinearity, 200 to 2000 e- | at most 2 % | 1.47 % | ff_cold, 0 nA | extracted blocks |
+| Peaking time at 1000 e- | at most 400 ns | 66.2 ns | ss_hot, 0 nA | extracted blocks |
+| Threshold dispersion after trim | at most 40 e- rms | 33.7 e- rms (30.2 at tt) | ss_hot, 30 mismatch samples | extracted blocks |
+| Threshold dispersion before trim (code 8) | printed | 119.6 e- rms | tt, 30 mismatch samples | extracted blocks |
+| Power, bias included, 10 nA | at most 10 uW | 8.56 uW | tt | extracted blocks |
+| Wrong hit decisions, typical | 0 | 0 | tt, both leakage ends | extracted blocks |
+| Wrong hit decisions, every corner | 0 | 0 | all corners | extracted blocks |
+| Wrong hit decisions after trim, 800 and 1200 e- | 0 | 0 | tt and ss_hot, 30 mismatch samples | extracted blocks |
+| Phase margin, amplifier loop | at least 45 deg | 70.8 deg (69.3 under mismatch) | ff_cold, 0 nA | extracted blocks |
+| Phase margin, discharge loop | at least 45 deg | 50.7 deg (49.9 under mismatch) | ff_cold, 10 nA | extracted blocks |
+| Phase margin, leakage loop | at least 45 deg | 90.7 deg (90.7 under mismatch) | ff_cold, 0 nA | extracted blocks |
+| Baseline settling after power-up | at most 5000 us | 920 us | ss_cold, 0 nA | extracted blocks |
+| Compensation source above saturation | at least 0.1 V | 0.57 V | ff_hot, 10 nA | extracted blocks |
+| Pair device Ma above saturation | at least 0.1 V | 0.24 V | ss_cold, 10 nA | extracted blocks |
+| Model against transistors, charge gain | at most 5 % | 0.94 % | ff_hot | model against extracted blocks |
+| Model's trimmed dispersion | at most 40 e- rms | 29.9 e- rms | ff_cold | model |
+| Wrong decisions on test pulses | 0 | 0 | all corners, both leakage ends | extracted blocks |
+| Output per injected over per detector electron | 0.8 to 1.2 | 1.135 (1.097 at tt) | ff_cold | extracted blocks |
+| Threshold dispersion, code chosen by injection | at most 40 e- rms | 34.5 e- rms | tt, 30 mismatch samples | extracted blocks |
+| Discriminator delay, 10 mV overdrive | at most 80 ns | 65.2 ns (70.6 at the DAC's end split) | ss_hot | extracted discriminator |
+| Trim DAC differential nonlinearity | at most 0.5 LSB | 0.39 LSB (sigma 0.08) | tt, 30 mismatch samples | extracted trim DAC |
+| Injection charge with `tp_en` low | at most 5 e- | 0.34 e- | ss_hot | extracted injection block |
 
-The sign-off's own table labels the channel's rows "met on the schematic".
-They were simulated with the extracted core: the gain at tt (52.1 uV/e-)
-equals the core's own configuration, which simulates the extracted
-netlist, and not the 49.7 uV/e- of the schematic (pulse bench, `signoff sim`
-on revision 5b57f37). The crossings of the
-operating ranges, run outside CI, are in `doc/crossings.rst`.
+The rows from the model's dispersion down to the injection's are the
+project's own, as are the two headroom rows; the last three are the rows of
+the blocks' own configurations. The sign-off's own table labels the
+channel's rows "met on the schematic", and its note names the one schematic
+in those runs: the kit's standard-cell inverter that loads `hit`, which has
+no layout. The gain at tt (50.8 uV/e-) is that of the extracted netlists.
+The crossings of the operating ranges, run outside CI, are in
+`doc/crossings.rst`.
 
-The core's configuration passed DRC (KLayout and Magic) with no error and
-matched in LVS. The core measures 66.2 x 58.0 um (`doc/core_layout.png`),
-and its extracted wiring lies within the budget of the architecture (0.19 fF
-between `in` and `out` outside C_F, `make budget` on revision 7aa672b). The
-mismatch rows under stability use 10 samples at tt, ff_cold and ss_cold.
+The layout of each block is drawn by its own gdstk script, and each
+configuration passed DRC (KLayout and Magic) with no error and matched in
+LVS in that run. The areas are the sign-off's `CELL.area_um2`.
 
-Both configurations close on `SIGNOFF PASS` in that run. The model row was
-missed at ff_cold (5.16 %) until the pair's tail and its coupling into `in`
-were modelled (design notes, section 1.23). The ENC stretch row is printed
-as missed and gates nothing; it is the only entry of the pending list,
-`signoff/pending`. The model's other figures, its planted fault and the
-channel's behaviour outside the rows are in the datasheet.
+| Block | Area | Plot |
+|---|---|---|
+| core | 3836.4 um2 | `doc/core_layout.png` |
+| discriminator | 231.2 um2 | `doc/discriminator_layout.png` |
+| trim_dac | 504.5 um2 | `doc/trim_dac_layout.png` |
+| inject | 86.1 um2 | `doc/inject_layout.png` |
+| sum | 4658.2 um2 | |
+
+The core's extracted wiring lies within the budget of the architecture
+(0.20 fF between `in` and `out` outside C_F and 1.84 fF on the pair's
+tail, `make budget` on revision 25ccb47). The mismatch rows under
+stability use 10 samples at tt, ff_cold and ss_cold.
+
+Every configuration closes on `SIGNOFF PASS` in that run, and every
+planted fault was caught: the three of the channel (two of them, in the
+discriminator and the trim DAC, slips in both the schematic and the layout
+script), the two of the core, and the new layout fault of the trim DAC, a
+unit's drain on the wrong sum line, which fails its LVS.
+`make test` took 2273 s: the unit tests 360 s (428 passed), the channel 1667 s,
+the core 212 s, and the discriminator, the injection block and the trim
+DAC under 10 s each. The dispersion at ss_hot was 42.9 e- before the pair
+was widened and the trim unit made smaller (design notes, section 1.26).
+The ENC stretch row is printed as missed and gates nothing. The pending
+list, `signoff/pending`, holds it and the time-over-threshold step, which
+is not built yet.
 
 ## Running it
 
