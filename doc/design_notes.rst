@@ -320,6 +320,16 @@ with 1.7 V, -20 C and low passives. A first run on revision 8e5e2ae, on the
 schematic before the noise work, put the ENC at 144.6 e- at that ff
 crossing.
 
+``make crossings`` ran again on revision 3207495, with every block drawn,
+the injection block on ``in`` and the blocks' own delay and isolation
+benches added, and every row was met at all eight crossings. The least
+discharge margin is 47.8 degrees at ss with 1.7 V, -20 C and low passives
+(10 nA), 2.9 degrees below the 50.7 degrees of ff_cold; the wider pair took
+about 5 degrees at both. The highest ENC (137.9 e-) and the lowest gain
+(39.7 uV/e-) lie at ff with 1.7 V, 70 C and high passives, the longest
+discriminator delay (69.4 ns) at ss with 1.9 V and 70 C, and the largest
+open injection charge is 0.28 e-.
+
 1.23 The model missed the large-signal gain at ff_cold
 ------------------------------------------------------
 
@@ -583,7 +593,7 @@ no longer applied, because the comments on its switch lines had changed
 with the 12 nA unit; the patch was made again from the current files.
 
 1.34 Faults of the drawn discriminator and trim DAC
---------------------------------------------------
+---------------------------------------------------
 
 With both blocks drawn, a patch of ``circuits/discriminator.sp`` or
 ``circuits/trim_dac.sp`` alone no longer reaches the channel's benches,
