@@ -7,7 +7,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from catchpulse import curves, threshold
+from catchpulse import post, threshold
 
 
 def trim_curve(channel):
@@ -50,7 +50,7 @@ def main(argv=None):
     except (OSError, ValueError, threshold.NgspiceError) as error:
         print(f"trim_curve: {error}", file=sys.stderr)
         return 1
-    curves.show(values)
+    post.show(values)
     return 0
 
 
