@@ -7,7 +7,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from catchpulse import post, threshold
+from catchpulse import curves, post, threshold
 
 
 def trim_curve(channel):
