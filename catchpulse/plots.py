@@ -31,9 +31,9 @@ DOCUMENTS = PROJECT / "doc"
 FRAGMENT = "curves.rst"
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-BLOCKS = ("core", "discriminator", "trim_dac")
+BLOCKS = ("core", "discriminator", "trim_dac", "inject")
 RUN_FOLDER = re.compile(r"^(?P<corner>\w+?)_ileak_(?P<ileak>[-+0-9.e]+)$")
-SCHEMATICS = re.compile(r"^Not a sign-off\. Schematic of (?P<cells>[^;]*);", re.M)
+SCHEMATICS = re.compile(r"^Not a sign-off\. (?:Schematic of (?P<cells>[^;]*)|(?P<none>Configured netlists));", re.M)
 
 # The corners, shapes and typical runs of mk/plots.mk
 SHAPES = "shapes"
@@ -100,7 +100,7 @@ def source(records, name):
     match = SCHEMATICS.search(log.read_text(errors="replace"))
     if not match:
         raise ValueError(f"{log}: signoff's output does not say which cells were schematics")
-    schematic = {cell.strip() for cell in match["cells"].split(",")}
+    schematic = set() if match["none"] else {cell.strip() for cell in match["cells"].split(",")}
     extracted = [block for block in BLOCKS if block not in schematic]
     drawn = [block for block in BLOCKS if block in schematic]
     parts = []

@@ -17,19 +17,24 @@ discriminator with a 4-bit trim DAC compares the amplifier output with a
 global threshold ``vth`` and holds ``hit`` high while the pulse lies above
 it.
 
-The channel is built from three blocks, as shown below.
+The channel is built from three blocks, with the injection block beside
+it, as shown below.
 
 ::
 
-                 vref                                 vth
-                  |                                    |
-  sensor   in  +--+-----------------------+  out  +----+----------+  hit
-  50 fF ------>| core                     |------>| discriminator |------>
-  ileak        |  csa      amplifier      |       +-----^---------+
-               |  feedback C_F, pair, X   |             | trimp, trimn
-               +--------------------------+       +-----+---------+
-                                                  | trim_dac      |<-- trim[3:0]
-                                                  +---------------+
+              tp  tp_en
+               |   |
+           +---+---+---+
+           | inject    | C_inj, 4 MIM units
+           +-----+-----+      vref                          vth
+                 |              |                            |
+  sensor    in   |  +-----------+--------------+  out  +-----+---------+  hit
+  50 fF ---------+->| core                     |------>| discriminator |------>
+  ileak             |  csa      amplifier      |       +-----^---------+
+                    |  feedback C_F, pair, X   |             | trimp, trimn
+                    +--------------------------+       +-----+---------+
+                                                       | trim_dac      |<-- trim[3:0]
+                                                       +---------------+
 
 The amplifier (``csa``) is a cascoded PMOS-input stage of 3.1 uA in weak
 inversion with a cascoded NMOS load, for an open-loop gain of about 2800.
@@ -468,11 +473,13 @@ The following figures come from ``make behaviour`` on revision b98a9e7 and
 from the curve runs of ``make plots`` on revision ad0c4f1, at trim code 8
 and the bench's global threshold of that time (40 mV), on nominal devices.
 Their sources are the extracted core with the discriminator and the trim
-DAC as schematics. Neither was run again after the pixel changes (wider
-pair, 12 nA trim unit, 33 mV global threshold, the injection block on
-``in``, every block drawn), so the charge thresholds below belong to the
-earlier channel, and the steps and the double-pulse figures are expected to
-move little.
+DAC as schematics. ``make behaviour`` was not run again after the pixel
+changes (wider pair, 12 nA trim unit, 33 mV global threshold, the injection
+block on ``in``, every block drawn), so the charge thresholds below belong
+to the earlier channel, and the steps and the double-pulse figures are
+expected to move little. The curves of section 7 were made again by ``make
+plots`` on revision 9025615, and the last three rows of the table are
+those of the earlier channel.
 
 .. list-table::
    :header-rows: 1
@@ -516,8 +523,10 @@ supply through the input device (not isolated in a run). The
 supply of a matrix must therefore be filtered, or the input referenced to a
 quiet rail. A step of leakage faster than the leakage loop (under 4 kHz)
 appears in the same way, and 1 nA in 1 ns fires ``hit`` before the loop
-pulls ``out`` back. Code 0 trips 2.8 mV below the baseline at tt, so the
-global threshold must place the trimmed codes above it.
+pulls ``out`` back. With the 33 mV global threshold, code 0 trips 6.4 mV
+above the baseline at tt (``make plots`` on revision 9025615), where it
+tripped 2.8 mV below it in the earlier channel, so no code holds ``hit``
+high on the baseline.
 
 9. Layout
 =========

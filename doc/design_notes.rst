@@ -608,6 +608,16 @@ that a designer could draw, a unit of the top bit with its drain on the
 bit 2 sum line, which LVS reports as 2.5 and 3.5 um of unit width on those
 lines against 2 and 4 um.
 
+1.35 The curve runs after every block was drawn
+-----------------------------------------------
+
+``make plots`` stopped twice on the drawn channel. The trim curve's command
+still printed through a function that an earlier clean-up had moved to the
+post-processing module, and it now prints through that module. The report
+then found no list of schematic cells in the model run's output, because
+signoff names its netlists "configured" once no block is a schematic, and
+the report now reads that line as every block extracted.
+
 2. Cases checked and found not to hold
 ======================================
 

@@ -381,7 +381,7 @@ def test_plots_writes_every_figure(tmp_path, monkeypatch, capsys):
     assert text.count(".. figure::") == len(plots.FIGURES)
     assert text.count("revision abc1234") == len(plots.FIGURES)
     assert "tt, ss_hot, ss_cold, ff_cold and ff_hot" in text
-    assert "core extracted, discriminator and trim_dac as schematics" in text
+    assert "core extracted, discriminator, trim_dac and inject as schematics" in text
 
 
 @pytest.mark.parametrize("damage", ["trim", "gain", "shape", "corner", "log", "tot", "model", "noise",
@@ -423,8 +423,15 @@ def test_plots_fails_on_a_missing_or_garbled_record(tmp_path, monkeypatch, capsy
 def test_source_names_the_extracted_blocks(tmp_path):
     shutil.copy(CASES / "curves_typical.log", tmp_path / "typical.log")
     shutil.copy(CASES / "curves_schematic.log", tmp_path / "shapes.log")
-    assert plots.source(tmp_path, "typical") == "core extracted, discriminator and trim_dac as schematics"
-    assert plots.source(tmp_path, "shapes") == "core, discriminator and trim_dac as schematics"
+    assert plots.source(tmp_path, "typical") == "core extracted, discriminator, trim_dac and inject as schematics"
+    assert plots.source(tmp_path, "shapes") == "core, discriminator, trim_dac and inject as schematics"
+    # a run with every block drawn names no schematic, only its configured netlists
+    (tmp_path / "model.log").write_text("row model_gain, met: 0.8 % (at most 5) at tt\n"
+                                        "Not a sign-off. Configured netlists; runs in build/plots/model/spec\n")
+    assert plots.source(tmp_path, "model") == "core, discriminator, trim_dac and inject extracted"
+    (tmp_path / "model.log").write_text("Not a sign-off.\n")
+    with pytest.raises(ValueError, match="does not say"):
+        plots.source(tmp_path, "model")
 
 
 def test_curve_trains_settle_between_pulses():

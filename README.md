@@ -81,7 +81,8 @@ calibration procedure is in the datasheet, section 5.
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of
 revision a35b342 with an empty HOME, which ran `make test`: the unit tests
-and `signoff run` on each of the five configurations. Every block is drawn
+and `signoff run` on each of the five configurations. The same run on
+revision bebdac8, held to six of the eight cores, gave the same figures. Every block is drawn
 and simulated from its extracted netlist (capacitance only): the core, the
 discriminator, the trim DAC and the injection block, with estimated loads on
 the wires between them. Each row gives the worst value over the five
