@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import math
 import sys
 
 import numpy as np
@@ -77,17 +76,12 @@ def read_currents(path):
 # ------------------------------------------------------------------------------
 
 
+def run_figures(folder):
+    return figures(read_currents(folder / RECORD))
+
+
 def main(argv=None):
-    try:
-        values = figures(read_currents(post.run_folder() / RECORD))
-    except (OSError, ValueError) as error:
-        print(f"dac_dnl: {error}", file=sys.stderr)
-        return 1
-    if not all(math.isfinite(value) for value in values.values()):
-        print(f"dac_dnl: a figure is not finite: {values}", file=sys.stderr)
-        return 1
-    post.show(values)
-    return 0
+    return post.command_line({"dac_dnl": run_figures}, "dac_dnl", ["dac_dnl", *(argv or [])])
 
 
 if __name__ == "__main__":

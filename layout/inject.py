@@ -35,10 +35,6 @@ rail(1.2, 5.7, VDD_Y)
 # Devices
 # ------------------------------------------------------------------------------
 
-# The kit's minimum gate leaves too little room for li between the contacts
-# of fingers(), so the switches get contact regions of 0.36 um.
-
-
 # name, x, y, type, W, L, bar side, gate contact
 DEVICES = [
     ("tn", 1.4, N_TOP - 0.42, "n", 0.42, 0.15, "t", None),     # transmission gate, tp on the left
