@@ -530,6 +530,12 @@ about 27 e- through 3.5 aF and 6 aF of wiring from ``tp_en`` and its
 complement. On the channel this spike fires nothing: the injection bench
 toggles ``tp_en`` at ``tp`` = 0 V at every corner and both leakage ends.
 
+The channel's injection deck failed three times before it ran: the
+fixture's ``{ileak}`` needs the rows' leakage condition, so its rows carry
+one; a ``save`` ahead of the AC run dropped the current that gives C_inj;
+and ``alterparam`` does not expand a vector, so V_tp passes through a
+control variable set with ``$&``.
+
 The extracted injection capacitance holds 0.96 fF of wiring between ``in``
 and the bottom plates beyond the four units, so an injected pulse gives
 about 9 % more output than C_inj V_tp of the kit's model at tt. The
