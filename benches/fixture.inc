@@ -1,34 +1,15 @@
 * ============================================================================
-* fixture.inc    sensor, biases, periphery drive and hit load
+* fixture.inc    channel periphery, trim drive, injection and hit load
 * ============================================================================
 
+.include periphery.inc
+
+* trim code through 10 kOhm
 .param code=8
-.param vref=0.8 vthoff=33m
-.param ibias_csa=320n ibias_fb=4n ibias_disc=120n ibias_dac=12n
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)}
-
-* supply and bias references, all drawn from vdd
-* Only the startup bench lowers ramp_from, to ramp the supply from 0 V, and
-* only the behaviour bench steps the supply by vdd_step, with a 1 ns edge.
-.param ramp_from=1 ramp_time=10u
-.param vdd_step=0 vdd_step_at=1
-Vdd     vdd  0 PWL(0 {ramp_from*vdd}        {ramp_time} {vdd}
-+                  {vdd_step_at} {vdd}    {vdd_step_at+1n} {vdd+vdd_step})
-Ics     vdd  ibias_csa  PWL(0 {ramp_from*ibias_csa}  {ramp_time} {ibias_csa})
-Ifb     vdd  ibias_fb   PWL(0 {ramp_from*ibias_fb}   {ramp_time} {ibias_fb})
-Idisc   vdd  ibias_disc PWL(0 {ramp_from*ibias_disc} {ramp_time} {ibias_disc})
-Idac    vdd  ibias_dac  PWL(0 {ramp_from*ibias_dac}  {ramp_time} {ibias_dac})
-
-* periphery drive through 10 kOhm
-* vth stays at vref + vthoff unless a bench ramps it to find a DC trip point.
-.param vth_from={vref+vthoff} vth_to={vref+vthoff} vth_hold=2u vth_ramp=200u
-Vref    vref_drv 0 {vref}
-Rref    vref_drv vref 10k
-Vth     vth_drv  0 PWL(0 {vth_from} {vth_hold} {vth_from} {vth_hold+vth_ramp} {vth_to})
-Rth     vth_drv  vth  10k
 Vt0     trim0_drv 0 {bit0*vdd}
 Vt1     trim1_drv 0 {bit1*vdd}
 Vt2     trim2_drv 0 {bit2*vdd}
@@ -38,20 +19,11 @@ Rt1     trim1_drv trim1 10k
 Rt2     trim2_drv trim2 10k
 Rt3     trim3_drv trim3 10k
 
-* sensor, 50 fF with leakage
-Csensor in 0 50f
-Ileak   in 0 {ileak}
-
 * test-pulse injection on in
-* tp rests at 0 V and tp_en low unless a bench moves them. tp_en steps from
-* tpen0 to tpen at tpen_at. tp starts at vtp0, rises to vtp over tp_rise from
-* tp_on, and falls to 0 V in 5 ns at tp_fall, which injects C_inj vtp of
-* electrons while tp_en is high.
-.param tpen0=0 tpen=0 tpen_at=1 vtp0=0 vtp=0 tp_on=1 tp_rise=10u tp_fall=2
+* tp_en rests low unless a bench moves it, from tpen0 to tpen at tpen_at.
+.param tpen0=0 tpen=0 tpen_at=1
 Vtpen   tpen_drv 0 PWL(0 {tpen0*vdd} {tpen_at} {tpen0*vdd} {tpen_at+1n} {tpen*vdd})
 Rtpen   tpen_drv tp_en 10k
-Vtp     tp_drv 0 PWL(0 {vtp0} {tp_on} {vtp0} {tp_on+tp_rise} {vtp} {tp_fall} {vtp} {tp_fall+5n} 0)
-Rtp     tp_drv tp 1k
 Xinject in tp tp_en vdd 0 inject
 
 * next stage on its own supply

@@ -29,13 +29,23 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 
 
 def fixture_parameters(path):
-    """Numeric `.param` values of the bench fixture, so both benches share one set."""
+    """Numeric `.param` values of the bench fixture and the files it includes, so every bench shares one set.
+
+    An `.include` is read relative to the including file, as ngspice reads it.
+    """
+    path = Path(path)
     try:
-        text = Path(path).read_text()
+        text = path.read_text()
     except OSError as error:
         raise FileNotFoundError(f"{path}: cannot read the bench fixture: {error}") from error
     values = {}
     for line in text.splitlines():
+        if line.lower().startswith(".include"):
+            name = line[len(".include"):].strip().strip('"')
+            if not name:
+                raise ValueError(f"{path}: an .include without a file")
+            values.update(fixture_parameters(path.parent / name))
+            continue
         if not line.lower().startswith(".param"):
             continue
         for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):

@@ -480,6 +480,22 @@ def test_fixture_parameters_fail_when_missing(tmp_path):
         threshold.fixture_value({"vref": 0.8}, "vthoff")
 
 
+def test_fixture_parameters_follow_includes(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "base.inc").write_text(".param vref=0.75 ibias_fb=3n\n")
+    fixture = tmp_path / "benches" / "fixture.inc"
+    fixture.write_text(".include base.inc\n.param vthoff=40m\n")
+    values = threshold.fixture_parameters(fixture)
+    assert values == pytest.approx({"vref": 0.75, "ibias_fb": 3e-9, "vthoff": 0.04})
+
+    fixture.write_text(".include absent.inc\n")
+    with pytest.raises(FileNotFoundError, match="absent.inc"):
+        threshold.fixture_parameters(fixture)
+    fixture.write_text(".include\n")
+    with pytest.raises(ValueError, match="without a file"):
+        threshold.fixture_parameters(fixture)
+
+
 def test_project_fixture_sets_every_bench_value():
     values = threshold.fixture_parameters(threshold.FIXTURE)
     for name in ("ibias_csa", "ibias_fb", "ibias_disc", "ibias_dac", "vref", "vthoff", "vth_hold", "vth_ramp"):
