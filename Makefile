@@ -38,6 +38,7 @@ build: setup
 
 schedule: setup
 	$(PYTHON) -m catchpulse.schedule
+	$(PYTHON) -m catchpulse.pixel sequence
 
 # ----------------------------------------------------------------------------
 # Main job: the whole channel at typical
