@@ -48,6 +48,15 @@ DELAY_HIGH = 50e-6
 DELAY_STEPS = 8
 SECOND_SPAN = 5e-6
 
+# The undershoot ends when out stays within a tenth of the global threshold,
+# which leaves out the leakage loop's slow tail of about a millivolt.
+UNDERSHOOT_TOLERANCE = threshold.VTHOFF / 10
+UNDERSHOOT_SPAN = 50e-6
+TAIL_AT = 10e-6
+SECOND_LOW_E = 250
+SECOND_HIGH_E = 4250
+SECOND_STEPS = 9
+
 RECORD_COLUMNS = ["time", "v(out)", "v(hit)"]
 
 
@@ -124,6 +133,45 @@ def end_offset(time, v, baseline, tail=RETURN_TAIL):
     start = time[-1] - tail * (time[-1] - time[0])
     departure = v[time >= start] - baseline
     return float(departure[np.argmax(np.abs(departure))])
+
+
+def undershoot(time, v, at, baseline, tolerance=UNDERSHOOT_TOLERANCE, tail=RETURN_TAIL):
+    """Undershoot of v below the baseline after the pulse that starts at `at`.
+
+    Returns the depth (negative, in V), the time of the deepest point, the time
+    at which v falls back through the baseline after the peak, and the time
+    from which v stays within `tolerance` of the baseline. A pulse that does
+    not return through the baseline, or a record that is not back within
+    tolerance before its last `tail` share, fails.
+    """
+    time, v = np.asarray(time, float), np.asarray(v, float)
+    if time.shape != v.shape or time.size < 2:
+        raise ValueError("the record needs at least two samples and one value a time")
+    if not tolerance > 0:
+        raise ValueError(f"the tolerance {tolerance:g} V is not positive")
+    after = np.flatnonzero(time >= at)
+    if after.size < 3:
+        raise ValueError(f"fewer than 3 samples after the pulse at {at * 1e6:.4g} us")
+
+    peak = after[np.argmax(v[after])]
+    if v[peak] - baseline <= tolerance:
+        raise ValueError(f"no pulse at out after {at * 1e6:.4g} us: the peak is "
+                         f"{(v[peak] - baseline) * 1e3:.3g} mV above the baseline")
+    below = np.flatnonzero(v[peak:] < baseline)
+    if below.size == 0:
+        raise ValueError(f"out does not return below its baseline after the pulse at {at * 1e6:.4g} us")
+    first = peak + below[0]
+    share = (v[first - 1] - baseline) / (v[first - 1] - v[first])
+    crossing = float(time[first - 1] + share * (time[first] - time[first - 1]))
+
+    deepest = first + np.argmin(v[first:])
+    recovered = measure.settle_time(np.concatenate(([crossing], time[first:])),
+                                    np.concatenate(([baseline], v[first:])), baseline, tolerance)
+    tail_start = time[-1] - tail * (time[-1] - at)
+    if recovered > tail_start:
+        raise ValueError(f"out is not back within {tolerance * 1e3:.3g} mV of its baseline before "
+                         f"{tail_start * 1e6:.4g} us, so the record is too short to end the undershoot")
+    return float(v[deepest] - baseline), float(time[deepest]), crossing, recovered
 
 
 def edges_after(time, hit, vdd, at):
@@ -292,6 +340,18 @@ class Bench:
     def resolved(self, delay):
         return is_resolved(self.double_pulse(delay), SETTLED_AT + delay)
 
+    def large_pulse(self):
+        time, out, hit = self.record("large", SETTLED_AT + UNDERSHOOT_SPAN, PULSE_MAX_STEP,
+                                     qfirst=FIRST_CHARGE_E, first_at=SETTLED_AT)
+        baseline = settled_baseline(time, out, SETTLED_AT)
+        edges = edges_after(time, hit, self.settings.vdd, SETTLED_AT)
+        if len(edges) != 1:
+            raise ValueError(f"the {FIRST_CHARGE_E} e- pulse alone gives {len(edges)} rising edges of hit, not 1")
+        return time, out, baseline
+
+    def second_fires(self, delay, charge):
+        return is_resolved(self.double_pulse(delay, second_charge=charge), SETTLED_AT + delay)
+
 
 def supply(bench):
     gain = bench.gain()
@@ -330,7 +390,36 @@ def resolution(bench):
     }
 
 
-SEARCHES = {"supply_step": supply, "leakage_step": leakage, "double_pulse": resolution}
+def second_threshold(bench, delay):
+    return measure.bisect_threshold(lambda charge: bench.second_fires(delay, charge),
+                                    SECOND_LOW_E, SECOND_HIGH_E, SECOND_STEPS)
+
+
+def undershoot_search(bench):
+    gain = bench.gain()
+    time, out, baseline = bench.large_pulse()
+    depth, deepest, crossing, recovered = undershoot(time, out, SETTLED_AT, baseline)
+    tail = np.interp(SETTLED_AT + TAIL_AT, time, out) - baseline
+
+    # The second pulse starts at the deepest point, and again where out is back within tolerance.
+    at_deepest = deepest - SETTLED_AT
+    at_recovered = recovered - SETTLED_AT
+    return {
+        "gain_uv_per_e": gain * 1e6,
+        "undershoot_mv": depth * 1e3,
+        "undershoot_e": depth / gain,
+        "deepest_us": at_deepest * 1e6,
+        "crossing_us": (crossing - SETTLED_AT) * 1e6,
+        "duration_us": (recovered - crossing) * 1e6,
+        "tail_mv": float(tail) * 1e3,
+        "deepest_threshold_e": second_threshold(bench, at_deepest),
+        "recovered_threshold_e": second_threshold(bench, at_recovered),
+        "runs": bench.runs,
+    }
+
+
+SEARCHES = {"supply_step": supply, "leakage_step": leakage, "double_pulse": resolution,
+            "undershoot": undershoot_search}
 
 
 def run(name, settings):
@@ -362,17 +451,20 @@ class Plan:
 
 
 THRESHOLD_FIGURES = ("trimmed_e", "untrimmed_e", "trim_code", "gain_uv_per_e", "pulse_excess_e",
-                     "wrong_decisions")
+                     "wrong_decisions", "trimmed_injection_e", "injection_code", "injected_threshold_e")
 SUPPLY_FIGURES = ("gain_uv_per_e",) + tuple(f"{name}_{figure}" for name in ("up", "down")
                                             for figure in ("excursion_mv", "excursion_e", "end_offset_mv", "hits"))
 LEAKAGE_FIGURES = ("absorbed_na", "absorbed_low_na", "absorbed_high_na", "low_excursion_mv", "runs")
 RESOLUTION_FIGURES = ("resolution_us", "resolution_low_us", "resolution_high_us", "runs")
+UNDERSHOOT_FIGURES = ("gain_uv_per_e", "undershoot_mv", "undershoot_e", "deepest_us", "crossing_us",
+                      "duration_us", "tail_mv", "deepest_threshold_e", "recovered_threshold_e", "runs")
 
 PLANS = (
     Plan("threshold", ALL_CORNERS, BOTH_LEAKAGES, THRESHOLD_FIGURES),
     Plan("supply_step", ALL_CORNERS, BOTH_LEAKAGES, SUPPLY_FIGURES),
     Plan("leakage_step", EXTREME_CORNERS, NO_LEAKAGE, LEAKAGE_FIGURES),
     Plan("double_pulse", ALL_CORNERS, NO_LEAKAGE, RESOLUTION_FIGURES),
+    Plan("undershoot", ALL_CORNERS, BOTH_LEAKAGES, UNDERSHOOT_FIGURES),
 )
 
 
@@ -471,6 +563,10 @@ def read_bench(plan, results=RESULTS):
     return found, sources
 
 
+CHANNEL_CELLS = {"core": "core", "discriminator": "discriminator", "trim_dac": "trim DAC",
+                 "inject": "injection block"}
+
+
 def check_sources(sources):
     """One source of each cell over every run, returned as {cell: 'extracted' or 'schematic'}."""
     merged = {}
@@ -478,10 +574,38 @@ def check_sources(sources):
         for cell, kind in cells.items():
             if merged.setdefault(cell, kind) != kind:
                 raise RecordError(f"{cell} is {kind} at {place[0]} and {merged[cell]} elsewhere")
-    for cell in ("core", "discriminator", "trim_dac"):
+    for cell in CHANNEL_CELLS:
         if cell not in merged:
             raise RecordError(f"no run holds the cell {cell}")
     return merged
+
+
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def source_text(sources):
+    """The channel's blocks as the runs simulated them, in words."""
+    groups = []
+    for kind in ("extracted", "schematic"):
+        names = [CHANNEL_CELLS[cell] for cell in CHANNEL_CELLS if sources[cell] == kind]
+        if names:
+            groups.append((kind, names))
+    if len(groups) == 1:
+        kind, names = groups[0]
+        return f"the {kind} {listing(names)}"
+    (_, extracted), (_, schematic) = groups
+    verb = "is a schematic" if len(schematic) == 1 else "are schematics"
+    return f"the extracted {listing(extracted)}, while the {listing(schematic)} {verb}"
+
+
+def check_undershoot(figures, where):
+    if not figures["undershoot_mv"] < 0 or not figures["undershoot_e"] < 0:
+        raise RecordError(f"{where}: the undershoot {figures['undershoot_mv']:g} mV is not below the baseline")
+    if not 0 < figures["crossing_us"] <= figures["deepest_us"] or figures["duration_us"] < 0:
+        raise RecordError(f"{where}: the deepest point at {figures['deepest_us']:g} us comes before the return "
+                          f"through the baseline at {figures['crossing_us']:g} us, or the duration is negative")
 
 
 def check_bracket(figures, value, low, high, where):
@@ -513,6 +637,12 @@ def hit_text(count):
     return "none" if count == 0 else f"{count:g} edge" + ("s" if count > 1 else "")
 
 
+def revision_text(revision):
+    if revision.endswith("-dirty"):
+        return f"the working tree based on revision {revision.removesuffix('-dirty')}, with uncommitted changes"
+    return f"revision {revision}"
+
+
 def section(title):
     return [title, "-" * len(title), ""]
 
@@ -522,14 +652,9 @@ def render(records, sources, revision, command):
     supply_runs = records["supply_step"]
     leakage_runs = records["leakage_step"]
     double_runs = records["double_pulse"]
+    undershoot_runs = records["undershoot"]
     plans = {plan.bench: plan for plan in PLANS}
 
-    core = sources["core"]
-    others = [cell for cell in ("discriminator", "trim_dac") if sources[cell] == "schematic"]
-    names = {"discriminator": "discriminator", "trim_dac": "trim DAC"}
-    source = f"the {core} core"
-    if others:
-        source += f" with the {' and '.join(names[cell] for cell in others)} as schematics"
     step_resolution = (threshold.BISECT_HIGH_E - threshold.BISECT_LOW_E) / 2 ** threshold.BISECT_STEPS
 
     lines = [
@@ -538,16 +663,16 @@ def render(records, sources, revision, command):
         "Behaviour outside the specification rows",
         "========================================",
         "",
-        "The whole channel is simulated here as the sign-off supplies it, which is "
-        f"{source}.",
+        "The whole channel is simulated here as the sign-off supplies it, which is",
+        f"{source_text(sources)}. The injection block is placed on the input with tp_en",
+        "low, and the kit's standard-cell inverter loads hit.",
         f"The trim code is {threshold.MIDDLE_CODE}, the global threshold is vref + "
         f"{threshold.VTHOFF * 1e3:g} mV and the devices are nominal, without mismatch.",
         "No specification row reads these testbenches, so ``signoff run`` does not run them.",
         "",
-        f"The figures come from one run of ``{command}`` on revision {revision}. It ran",
-        "``signoff sim signoff/catchpulse.toml`` on the threshold, supply_step, leakage_step",
-        "and double_pulse testbenches with ``--samples 0``, and the records are in",
-        "``build/behaviour/``.",
+        f"The figures come from one run of ``{command}`` on {revision_text(revision)}. It ran",
+        f"``signoff sim signoff/catchpulse.toml`` on the {listing(plan.bench for plan in PLANS)}",
+        "testbenches with ``--samples 0``, and the records are in ``build/behaviour/``.",
         "",
     ]
 
@@ -642,6 +767,57 @@ def render(records, sources, revision, command):
             body.append([corner, f"{figures['resolution_us']:.2f}",
                          f"{figures['resolution_low_us']:.2f} to {figures['resolution_high_us']:.2f}"])
     lines += simple_table(["Corner", "Resolution (us)", "Bracket (us)"], body)
+    lines += [""]
+
+    # undershoot
+    second_resolution = (SECOND_HIGH_E - SECOND_LOW_E) / 2 ** SECOND_STEPS
+    lines += section("5. Undershoot after a large pulse")
+    lines += [
+        f"A {FIRST_CHARGE_E} e- pulse arrives {SETTLED_AT * 1e6:g} us after the start of a settled channel, and the",
+        f"record runs {UNDERSHOOT_SPAN * 1e6:g} us beyond it. At the end of the discharge, out falls through its",
+        "baseline and undershoots it before the discharge loop settles. The undershoot is the lowest",
+        "departure of out below its baseline after that return, referred to the input by the charge",
+        f"gain of a {GAIN_CHARGE_E} e- pulse in the same deck. Its duration runs from the return through the",
+        f"baseline until out stays within {UNDERSHOOT_TOLERANCE * 1e3:.1f} mV of the baseline, one tenth of the global",
+        "threshold, to the end of the record. The leakage loop's slow tail remains after it, and is",
+        f"given as the departure of out {TAIL_AT * 1e6:g} us after the pulse. Times are counted from the start of",
+        "the pulse.",
+        "Table 5 lists the undershoot at each corner and leakage.",
+        "",
+    ]
+    body = []
+    for corner in plans["undershoot"].corners:
+        for leakage in plans["undershoot"].leakages:
+            figures = undershoot_runs[(corner, leakage)]
+            check_undershoot(figures, f"undershoot {corner} ileak={leakage:g}")
+            body.append([corner, leakage_text(leakage), f"{figures['gain_uv_per_e']:.1f}",
+                         f"{figures['undershoot_mv']:+.1f}", f"{figures['undershoot_e']:+.0f}",
+                         f"{figures['deepest_us']:.3f}", f"{figures['duration_us']:.3f}",
+                         f"{figures['tail_mv']:+.2f}"])
+    lines += simple_table(["Corner", "Leakage", "Gain (uV/e-)", "Undershoot (mV)", "Undershoot (e-)",
+                           "Deepest at (us)", "Duration (us)", f"Tail at {TAIL_AT * 1e6:g} us (mV)"], body)
+    lines += [
+        "",
+        "A second pulse that arrives during the undershoot needs more charge to fire hit. Its charge",
+        "threshold is the smallest charge of the second pulse for which hit gives a rising edge of its",
+        f"own. It is bisected in {SECOND_STEPS} steps between {SECOND_LOW_E} and {SECOND_HIGH_E} e-, "
+        f"so each figure is known to {second_resolution / 2:.1f} e-.",
+        "The second pulse starts at the time of the deepest undershoot in one search and at the end",
+        "of the undershoot in another. Table 6 compares both with the threshold of a lone pulse from",
+        "Table 1, and gives the rise at the deepest point over it.",
+        "",
+    ]
+    body = []
+    for corner in plans["undershoot"].corners:
+        for leakage in plans["undershoot"].leakages:
+            figures = undershoot_runs[(corner, leakage)]
+            alone = threshold_runs[(corner, leakage)]["untrimmed_e"]
+            end = figures["crossing_us"] + figures["duration_us"]
+            body.append([corner, leakage_text(leakage), f"{alone:.0f}",
+                         f"{figures['deepest_threshold_e']:.0f}", f"{figures['deepest_threshold_e'] - alone:+.0f}",
+                         f"{end:.3f}", f"{figures['recovered_threshold_e']:.0f}"])
+    lines += simple_table(["Corner", "Leakage", "Lone pulse (e-)", "At the deepest (e-)", "Rise (e-)",
+                           "End at (us)", "At the end (e-)"], body)
     return "\n".join(lines) + "\n"
 
 

@@ -305,8 +305,10 @@ plates while they are connected and ``tp`` is away from 0 V.
 3. Wait for the baseline, then drop ``tp`` to 0 V with a 5 ns edge, which
    injects C_inj V_tp of electrons. ``hit`` fires if the charge lies above
    the pixel's threshold.
-4. Wait for the pulse to end (about 1.6 us at 20000 e-) before the next
-   rise. Change ``tp_en`` only with ``tp`` at 0 V.
+4. Wait for the pulse and the undershoot after it to end before the next
+   rise: about 2.0 us after 20000 e- at typical and up to 2.6 us at
+   ``ff_hot`` with 10 nA (section 8.1). Change ``tp_en`` only with ``tp``
+   at 0 V.
 
 The injection bench runs these steps at every corner and both leakage ends:
 ``tp_en`` toggled at ``tp`` = 0 V, 10 us rises to 1500 e-, 600 e- and
@@ -469,17 +471,19 @@ the model.
 8. Behaviour outside the specification rows
 ===========================================
 
-The following figures come from ``make behaviour`` on revision b98a9e7 and
-from the curve runs of ``make plots`` on revision ad0c4f1, at trim code 8
-and the bench's global threshold of that time (40 mV), on nominal devices.
-Their sources are the extracted core with the discriminator and the trim
-DAC as schematics. ``make behaviour`` was not run again after the pixel
-changes (wider pair, 12 nA trim unit, 33 mV global threshold, the injection
-block on ``in``, every block drawn), so the charge thresholds below belong
-to the earlier channel, and the steps and the double-pulse figures are
-expected to move little. The curves of section 7 were made again by ``make
-plots`` on revision 9025615, and the last three rows of the table are
-those of the earlier channel.
+The following figures come from ``make behaviour`` on the working tree based
+on revision 9d1052d, at trim code 8 and the 33 mV global threshold, on
+nominal devices. The uncommitted changes of that tree were the behaviour
+report's undershoot search and the pixel's files in progress (the ring, the
+logic and their benches), none of them a circuit, layout or bench deck of
+the channel. Every block is simulated from
+its extracted netlist (the core, the discriminator, the trim DAC and the
+injection block, which sits on ``in`` with ``tp_en`` low). The full tables
+are in ``doc/behaviour.rst``. The curves of section 7 were made again by
+``make plots`` on revision 9025615, but the last three rows of the table
+below come from the curve runs of ``make plots`` on revision ad0c4f1 and
+are those of the earlier channel (extracted core, discriminator and trim
+DAC as schematics, 40 mV global threshold).
 
 .. list-table::
    :header-rows: 1
@@ -488,23 +492,29 @@ those of the earlier channel.
    * - Behaviour
      - Figure
      - Corners
-   * - Charge threshold at ``vth - vref`` = 40 mV, 0 nA
-     - 988 e- at tt, 801 to 1223 e- over the corners
+   * - Charge threshold at ``vth - vref`` = 33 mV, 0 nA
+     - 965 e- at tt, 785 to 1191 e- over the corners
      - all five
    * - Charge threshold at 10 nA
-     - 957 e- at tt, 777 to 1168 e-
+     - 926 e- at tt, 754 to 1137 e-
      - all five
    * - Step of +5 mV on ``vdd``, 1 ns edge
-     - +87 mV at ``out`` at tt, 1720 to 1790 e- input-referred, ``hit`` fires
+     - +107 mV at ``out`` at tt, 2108 to 2343 e- input-referred, ``hit`` fires
      - all five
    * - Step of -5 mV on ``vdd``
-     - -82 mV at tt, 1530 to 1720 e-, no hit
+     - -94 mV at tt, 1790 to 2190 e-, no hit
      - all five
    * - Largest leakage step without a false hit, 1 ns edge
-     - 0.98 nA at tt, 0.92 nA at ss_hot
+     - 0.88 nA at tt, 0.85 nA at ss_hot, 0.91 nA at ff_cold
      - tt, ss_hot, ff_cold
    * - Double-pulse resolution, 1500 e- after 20000 e-
-     - 1.66 us, 1.85 us at ss_cold
+     - 1.85 us (1.76 to 1.95 us)
+     - all five
+   * - Undershoot after 20000 e-
+     - -39 mV at tt, -21 to -80 mV, -545 to -1345 e-
+     - all five
+   * - Charge threshold of a pulse at the deepest undershoot
+     - 1652 e- at tt, 1645 to 1887 e-
      - all five
    * - Peak at 20000 e-
      - 871 mV, 16 % under the line of 1000 e-
@@ -516,17 +526,136 @@ those of the earlier channel.
      - 108 ns at 1000 e-, 34 ns at 20000 e-
      - tt
 
-A fast step of the supply is seen as a charge. A step of +5 mV gives about
-1700 e-, above the threshold, at every corner, close to the 1560 e- that
-5 mV on the 50 fF sensor holds, which points to ``in`` following the
-supply through the input device (not isolated in a run). The
-supply of a matrix must therefore be filtered, or the input referenced to a
-quiet rail. A step of leakage faster than the leakage loop (under 4 kHz)
-appears in the same way, and 1 nA in 1 ns fires ``hit`` before the loop
-pulls ``out`` back. With the 33 mV global threshold, code 0 trips 6.4 mV
-above the baseline at tt (``make plots`` on revision 9025615), where it
-tripped 2.8 mV below it in the earlier channel, so no code holds ``hit``
-high on the baseline.
+A fast step of the supply is seen as a charge. A step of +5 mV gives 2108
+to 2343 e-, above the threshold, at every corner. This is more than the
+1560 e- that 5 mV on the 50 fF sensor holds, and 380 to 550 e- more than
+in the earlier channel. That rise matches 12 to 18 fF more from ``in`` to
+ground, about what C_inj adds with its wiring while its bottom plates are
+held on ``vss``, but the path was not isolated in a run. The supply of a
+matrix must therefore be filtered, or the input referenced to a quiet rail.
+A step of leakage faster than the leakage loop (under 4 kHz) appears in the
+same way, and 0.92 nA in 1 ns fires ``hit`` at each of the three corners
+before the loop pulls ``out`` back.
+With the 33 mV global threshold, code 0 trips 6.4 mV above the baseline at
+tt (``make plots`` on revision 9025615), where it tripped 2.8 mV below it
+in the earlier channel, so no code holds ``hit`` high on the baseline.
+
+8.1 Undershoot after a large pulse
+----------------------------------
+
+After a 20000 e- pulse, ``out`` falls back through its baseline about
+1.65 us after the pulse starts and undershoots it before the discharge loop
+settles. The undershoot is deepest at the fast corners, where the discharge
+loop has its least phase margin (50.7 degrees at ff_cold and 10 nA in the
+sign-off run), and it is deeper with leakage at every corner. Its duration
+runs from the return through the baseline until ``out`` stays within 3.3 mV
+of it, one tenth of the global threshold. The leakage loop then leaves a
+slow tail, 0.8 to 2.0 mV below the baseline 10 us after the pulse.
+
+A second pulse that starts at the deepest point meets a threshold raised by
+490 to 1130 e-. One that starts at the end of the undershoot sees the
+threshold of a lone pulse to within 100 e-. Each threshold is bisected in
+9 steps and is known to 3.9 e-. The following table gives the undershoot,
+its duration and the second pulse's threshold at each corner, with the
+threshold of a lone pulse beside it. Times are counted from the start of
+the 20000 e- pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 14 14 12 12 12
+
+   * - Corner
+     - Leakage
+     - Undershoot
+     - Deepest at
+     - Duration
+     - Lone pulse
+     - Second pulse at the deepest
+     - Second pulse at the end
+   * - tt
+     - 0 nA
+     - -39.2 mV (-806 e-)
+     - 1.77 us
+     - 0.38 us
+     - 965 e-
+     - 1652 e-
+     - 973 e- at 2.02 us
+   * - tt
+     - 10 nA
+     - -44.6 mV (-916 e-)
+     - 1.74 us
+     - 0.43 us
+     - 926 e-
+     - 1730 e-
+     - 973 e- at 2.04 us
+   * - ss_hot
+     - 0 nA
+     - -21.3 mV (-545 e-)
+     - 1.81 us
+     - 0.44 us
+     - 1168 e-
+     - 1660 e-
+     - 1223 e- at 2.10 us
+   * - ss_hot
+     - 10 nA
+     - -24.8 mV (-635 e-)
+     - 1.78 us
+     - 0.53 us
+     - 1105 e-
+     - 1691 e-
+     - 1191 e- at 2.16 us
+   * - ss_cold
+     - 0 nA
+     - -22.1 mV (-557 e-)
+     - 1.76 us
+     - 0.36 us
+     - 1191 e-
+     - 1715 e-
+     - 1238 e- at 2.01 us
+   * - ss_cold
+     - 10 nA
+     - -27.0 mV (-683 e-)
+     - 1.74 us
+     - 0.46 us
+     - 1137 e-
+     - 1801 e-
+     - 1230 e- at 2.08 us
+   * - ff_cold
+     - 0 nA
+     - -65.2 mV (-1068 e-)
+     - 1.77 us
+     - 0.34 us
+     - 785 e-
+     - 1645 e-
+     - 762 e- at 1.99 us
+   * - ff_cold
+     - 10 nA
+     - -75.0 mV (-1227 e-)
+     - 1.74 us
+     - 0.74 us
+     - 762 e-
+     - 1832 e-
+     - 824 e- at 2.36 us
+   * - ff_hot
+     - 0 nA
+     - -73.7 mV (-1235 e-)
+     - 1.79 us
+     - 0.41 us
+     - 793 e-
+     - 1785 e-
+     - 762 e- at 2.06 us
+   * - ff_hot
+     - 10 nA
+     - -80.2 mV (-1345 e-)
+     - 1.77 us
+     - 0.90 us
+     - 754 e-
+     - 1887 e-
+     - 824 e- at 2.54 us
+
+The threshold at the deepest point is above 1500 e- at every corner, so a
+1500 e- pulse that comes 1.76 us after a 20000 e- pulse is missed at every
+corner, as the double-pulse resolution above shows.
 
 9. Layout
 =========

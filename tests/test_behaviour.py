@@ -180,6 +180,112 @@ def test_pulse_gain():
     assert behaviour.pulse_gain(time, out, start, 1000) == pytest.approx(50e-6, rel=1e-3)
 
 
+# A 0.5 V pulse falls at 1 V/us through the baseline 0.5 us after its start,
+# then dips along straight lines, so every crossing is exact.
+PULSE_AT = 20e-6
+CROSSING = PULSE_AT + 0.5e-6
+
+
+def dipped(dips, tail=0.0, span=30e-6):
+    """Pulse on a 0.8 V baseline with dips (depth, fall, rise) after its return through the baseline."""
+    time = np.arange(0, PULSE_AT + span + 0.5e-9, 1e-9)
+    corners = [(0.0, 0.0), (PULSE_AT, 0.0), (PULSE_AT + 1e-9, 0.5), (CROSSING, 0.0)]
+    at = CROSSING
+    for depth, fall, rise in dips:
+        corners += [(at + fall, depth), (at + fall + rise, 0.0)]
+        at += fall + rise
+    corners.append((time[-1], 0.0))
+    points, values = zip(*corners)
+    out = 0.8 + np.interp(time, points, values)
+    out += tail * (time > CROSSING) * np.exp(-(time - CROSSING) / 100e-6)
+    return time, out
+
+
+def test_undershoot_of_a_known_dip():
+    time, out = dipped([(-0.040, 0.1e-6, 0.3e-6)])
+    depth, deepest, crossing, recovered = behaviour.undershoot(time, out, PULSE_AT, 0.8, tolerance=0.004)
+    assert depth == pytest.approx(-0.040, abs=1e-6)
+    assert deepest == pytest.approx(CROSSING + 0.1e-6, abs=2e-9)
+    assert crossing == pytest.approx(CROSSING, abs=1e-10)
+    # back within 4 mV at 0.9 of the rise
+    assert recovered - crossing == pytest.approx(0.1e-6 + 0.9 * 0.3e-6, abs=2e-9)
+
+
+def test_undershoot_keeps_the_deeper_of_two_dips_in_either_order():
+    time, out = dipped([(-0.030, 0.1e-6, 0.2e-6), (-0.050, 0.1e-6, 0.2e-6)])
+    depth, deepest, _, recovered = behaviour.undershoot(time, out, PULSE_AT, 0.8, tolerance=0.005)
+    assert depth == pytest.approx(-0.050, abs=1e-6)
+    assert deepest == pytest.approx(CROSSING + 0.4e-6, abs=2e-9)
+    assert recovered == pytest.approx(CROSSING + 0.4e-6 + 0.9 * 0.2e-6, abs=2e-9)
+
+    time, out = dipped([(-0.050, 0.1e-6, 0.2e-6), (-0.030, 0.1e-6, 0.2e-6)])
+    depth, deepest, _, recovered = behaviour.undershoot(time, out, PULSE_AT, 0.8, tolerance=0.005)
+    assert depth == pytest.approx(-0.050, abs=1e-6)
+    assert deepest == pytest.approx(CROSSING + 0.1e-6, abs=2e-9)
+    # the later, shallower dip still ends the undershoot
+    assert recovered == pytest.approx(CROSSING + 0.4e-6 + 0.2e-6 * 25 / 30, abs=2e-9)
+
+
+def test_undershoot_ends_when_the_slow_tail_is_inside_the_tolerance():
+    time, out = dipped([(-0.040, 0.1e-6, 0.3e-6)], tail=-0.002)
+    _, _, crossing, recovered = behaviour.undershoot(time, out, PULSE_AT, 0.8, tolerance=0.004)
+    assert recovered - crossing == pytest.approx(0.1e-6 + 0.3e-6 * 38 / 40, abs=2e-9)
+    with pytest.raises(ValueError, match="too short"):
+        behaviour.undershoot(time, out, PULSE_AT, 0.8, tolerance=0.001)
+
+
+def test_undershoot_fails_without_one():
+    time = np.linspace(0, 40e-6, 40001)
+    after = np.clip(time - PULSE_AT, 0, None)
+    settling = 0.8 + 0.5 * (time >= PULSE_AT) * np.exp(-after / 1e-6)
+    with pytest.raises(ValueError, match="does not return below its baseline"):
+        behaviour.undershoot(time, settling, PULSE_AT, 0.8)
+    with pytest.raises(ValueError, match="no pulse"):
+        behaviour.undershoot(time, np.full_like(time, 0.8), PULSE_AT, 0.8)
+    with pytest.raises(ValueError, match="one value a time"):
+        behaviour.undershoot(time, settling[:-1], PULSE_AT, 0.8)
+    with pytest.raises(ValueError, match="fewer than 3 samples"):
+        behaviour.undershoot(time, settling, time[-1], 0.8)
+
+
+class FakeUndershootBench:
+    """A 40 mV dip at 50 uV/e-, whose second-pulse threshold falls from 1800 e- at the dip to 1000 e- later."""
+
+    def __init__(self):
+        self.runs = 0
+        self.delays = set()
+
+    def gain(self):
+        return 50e-6
+
+    def large_pulse(self):
+        time, out = dipped([(-0.040, 0.1e-6, 0.3e-6)], span=40e-6)
+        shift = behaviour.SETTLED_AT - PULSE_AT
+        return time + shift, out, 0.8
+
+    def second_fires(self, delay, charge):
+        self.runs += 1
+        self.delays.add(round(delay * 1e9))
+        deepest = CROSSING - PULSE_AT + 0.1e-6
+        return charge >= (1800 if abs(delay - deepest) < 1e-9 else 1000)
+
+
+def test_undershoot_search_on_a_known_dip():
+    bench = FakeUndershootBench()
+    figures = behaviour.undershoot_search(bench)
+    assert figures["undershoot_mv"] == pytest.approx(-40, abs=1e-3)
+    assert figures["undershoot_e"] == pytest.approx(-800, abs=0.1)
+    assert figures["crossing_us"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["deepest_us"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["duration_us"] == pytest.approx(0.1 + 0.3 * (1 - behaviour.UNDERSHOOT_TOLERANCE / 0.040), abs=2e-3)
+    assert figures["tail_mv"] == pytest.approx(0, abs=1e-6)
+    step = (behaviour.SECOND_HIGH_E - behaviour.SECOND_LOW_E) / 2 ** behaviour.SECOND_STEPS
+    assert figures["deepest_threshold_e"] == pytest.approx(1800, abs=step / 2)
+    assert figures["recovered_threshold_e"] == pytest.approx(1000, abs=step / 2)
+    assert bench.delays == {600, round((figures["crossing_us"] + figures["duration_us"]) * 1e3)}
+    assert figures["runs"] == bench.runs == 2 * (behaviour.SECOND_STEPS + 2)
+
+
 @pytest.mark.parametrize("edges, resolved", [
     ([20.01e-6], False),
     ([20.01e-6, 25.01e-6], True),
@@ -239,6 +345,12 @@ def test_standin_supply_step_leaves_out_alone(standin):
         assert figures[f"{name}_hits"] == 0
 
 
+def test_standin_without_an_undershoot_fails(standin):
+    # The stand-in decays exponentially, so out never falls below its baseline.
+    with pytest.raises(ValueError, match="does not return below its baseline"):
+        behaviour.undershoot_search(standin)
+
+
 def test_standin_leakage_step_that_does_not_return_fails(standin):
     # 312.5 MOhm across the feedback capacitor holds out 31 mV up for 100 pA.
     assert standin.leakage_step(10e-12) is False
@@ -253,10 +365,12 @@ def test_standin_leakage_step_that_does_not_return_fails(standin):
 # ------------------------------------------------------------------------------
 
 LOGS = {"threshold": "behaviour_threshold.log", "supply_step": "behaviour_supply_step.log",
-        "leakage_step": "behaviour_leakage_step.log", "double_pulse": "behaviour_double_pulse.log"}
+        "leakage_step": "behaviour_leakage_step.log", "double_pulse": "behaviour_double_pulse.log",
+        "undershoot": "behaviour_undershoot.log"}
 
 
-def write_results(folder, skip=None, garbled=None):
+def write_results(folder, skip=None, garbled=None, garbled_log="behaviour_garbled.log",
+                  cells="behaviour_cells_extracted.spice"):
     """A results tree of every planned run, made of the logs in tests/cases."""
     for plan in behaviour.PLANS:
         for corner in plan.corners:
@@ -266,8 +380,8 @@ def write_results(folder, skip=None, garbled=None):
                 run = folder / plan.bench / "spec" / plan.bench / f"{corner}_ileak_{leakage!r}"
                 run.mkdir(parents=True)
                 (run / "header.spice").write_text(f"* {corner} ileak={leakage!r}\n.temp 27\n")
-                shutil.copy(CASES / "behaviour_cells.spice", run / "cells.spice")
-                log = "behaviour_garbled.log" if (plan.bench, corner, leakage) == garbled else LOGS[plan.bench]
+                shutil.copy(CASES / cells, run / "cells.spice")
+                log = garbled_log if (plan.bench, corner, leakage) == garbled else LOGS[plan.bench]
                 shutil.copy(CASES / log, run / "command.log")
 
 
@@ -278,14 +392,43 @@ def test_report_writes_every_table(tmp_path):
     lines = text.splitlines()
     assert lines[0].startswith(".. Generated by catchpulse/behaviour.py")
     assert "``make behaviour`` on revision abc1234" in text
-    assert "the extracted core with the discriminator and trim DAC as schematics" in text
-    for title in ("1. Charge threshold", "2. Supply step", "3. Leakage step", "4. Double-pulse resolution"):
+    assert "which is\nthe extracted core, discriminator, trim DAC and injection block." in text
+    assert "vref + 33 mV" in text
+    for title in ("1. Charge threshold", "2. Supply step", "3. Leakage step", "4. Double-pulse resolution",
+                  "5. Undershoot after a large pulse"):
         assert title in lines
-    assert sum(line.startswith("ss_cold ") for line in lines) == 1 + 2 + 1
+    assert sum(line.startswith("ss_cold ") for line in lines) == 1 + 2 + 1 + 2 + 2
     assert any(line.split()[:3] == ["tt", "988", "988"] for line in lines)
     assert "0.434 to 0.441" in text
     assert "1.56 to 1.76" in text
     assert "+87.05" in text and "-81.70" in text and "1 edge" in text
+    assert "within 3.3 mV of the baseline" in text
+    assert any(line.split() == ["ff_hot", "10", "nA", "48.7", "-39.2", "-806", "1.775", "0.377", "-0.87"]
+               for line in lines)
+    # lone 988 e- from Table 1, 1652 e- at the deepest, 973 e- at 1.646 + 0.377 us
+    assert any(line.split() == ["ff_hot", "0", "nA", "988", "1652", "+664", "2.023", "973"]
+               for line in lines)
+
+
+def test_report_names_schematic_blocks_and_a_dirty_tree(tmp_path):
+    write_results(tmp_path / "results", cells="behaviour_cells.spice")
+    document = behaviour.report("abc1234-dirty", "make behaviour", tmp_path / "results", tmp_path / "behaviour.rst")
+    text = document.read_text()
+    assert ("the extracted core, while the discriminator, trim DAC and injection block are schematics"
+            in text.replace("\n", " "))
+    assert "on the working tree based on revision abc1234, with uncommitted changes" in text.replace("\n", " ")
+
+
+@pytest.mark.parametrize("log, message", [
+    ("behaviour_undershoot_sign.log", "not below the baseline"),
+    ("behaviour_undershoot_missing.log", "duration_us missing"),
+    ("behaviour_undershoot_garbled.log", "line 3 holds no number"),
+])
+def test_report_fails_on_a_bad_undershoot_record(tmp_path, log, message):
+    write_results(tmp_path / "results", garbled=("undershoot", "ss_hot", 1e-8), garbled_log=log)
+    with pytest.raises(behaviour.RecordError, match=message):
+        behaviour.report("abc1234", "make behaviour", tmp_path / "results", tmp_path / "behaviour.rst")
+    assert not (tmp_path / "behaviour.rst").exists()
 
 
 def test_report_fails_on_a_missing_run(tmp_path):
@@ -334,6 +477,8 @@ def test_run_place_and_sources(tmp_path):
     shutil.copy(CASES / "behaviour_cells.spice", tmp_path / "cells.spice")
     assert behaviour.run_sources(tmp_path) == {"core": "extracted", "discriminator": "schematic",
                                                "trim_dac": "schematic", "inject": "schematic"}
+    shutil.copy(CASES / "behaviour_cells_extracted.spice", tmp_path / "cells.spice")
+    assert set(behaviour.run_sources(tmp_path).values()) == {"extracted"}
 
 
 def test_check_bracket():
@@ -348,4 +493,5 @@ def test_plan_lines():
     lines = behaviour.plan_lines()
     assert "threshold tt,ss_hot,ss_cold,ff_cold,ff_hot 0,1e-08" in lines
     assert "leakage_step tt,ss_hot,ff_cold 0" in lines
+    assert "undershoot tt,ss_hot,ss_cold,ff_cold,ff_hot 0,1e-08" in lines
     assert [line.split()[0] for line in lines] == [plan.bench for plan in behaviour.PLANS]
