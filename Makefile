@@ -52,7 +52,17 @@ channel: build
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit signoff
+# The unit tests keep one core busy for about six minutes, so they run beside
+# the sign-off and their log is printed once both have finished.
+test: build
+	@mkdir -p build
+	@( start=$$(date +%s); $(PYTHON) -m pytest -q tests; code=$$?; \
+	   echo "unit tests took $$(( $$(date +%s) - start )) s"; exit $$code ) > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo "== unit tests"; cat build/unit.log; \
+	echo "== unit tests exited with $$unit_status, the sign-off with $$status"; \
+	[ $$status -eq 0 ] && [ $$unit_status -eq 0 ]
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
