@@ -90,22 +90,25 @@ class Frame:
     config: dict = field(default_factory=configuration)
 
 
-IDLE_WINDOW = (0.2e-6, 0.9e-6)   # after the first frame opens, before its pulse
+IDLE_WINDOW = (0.2e-6, 0.45e-6)   # after the first frame opens, before its pulse
 
+# The frames follow each other as closely as the channel allows, because
+# every microsecond costs about half a CPU-minute on transistors. A pulse
+# comes 1.5 us after the end of the undershoot that 20000 e- leave.
 FRAMES = (
-    Frame("tot_1500", "tot", 1.0e-6, 3.0e-6, ((2.0e-6, 1500),)),
-    Frame("tot_5000", "tot", 4.0e-6, 5.5e-6, ((4.5e-6, 5000),)),
-    Frame("tot_20000", "tot", 6.5e-6, 10.0e-6, ((7.0e-6, 20000),)),
+    Frame("tot_1500", "tot", 0.7e-6, 1.6e-6, ((1.2e-6, 1500),)),
+    Frame("tot_5000", "tot", 2.2e-6, 3.1e-6, ((2.4e-6, 5000),)),
+    Frame("tot_20000", "tot", 3.7e-6, 6.2e-6, ((3.9e-6, 20000),)),
     # the shutter falls about halfway through the hit, and the readout runs
     # while hit is still high
-    Frame("held_20000", "held", 12.0e-6, 13.8e-6, ((13.0e-6, 20000),)),
-    Frame("event_3", "event", 18.0e-6, 22.5e-6, ((18.5e-6, 5000), (20.0e-6, 5000), (21.5e-6, 5000)),
+    Frame("held_5000", "held", 7.3e-6, 7.7e-6, ((7.5e-6, 5000),)),
+    Frame("event_3", "event", 8.9e-6, 11.1e-6, ((9.1e-6, 5000), (9.8e-6, 5000), (10.5e-6, 5000)),
           configuration(mode=EVENT_MODE)),
-    Frame("masked_5000", "masked", 24.5e-6, 26.0e-6, ((25.0e-6, 5000),), configuration(mask=1)),
+    Frame("masked_5000", "masked", 12.3e-6, 13.1e-6, ((12.5e-6, 5000),), configuration(mask=1)),
 )
 CONFIGURE_AT = 0.1e-6
-RECONFIGURE_BEFORE = 1.0e-6
-STOP_AFTER = 0.5e-6
+RECONFIGURE_BEFORE = 0.6e-6
+STOP_AFTER = 0.2e-6
 COUNTING_FRAME = "tot_20000"
 COUNTING_MARGIN = 50e-9
 

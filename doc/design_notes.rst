@@ -624,6 +624,72 @@ then found no list of schematic cells in the model run's output, because
 signoff names its netlists "configured" once no block is a schematic, and
 the report now reads that line as every block extracted.
 
+1.36 The ring's first cuts
+-------------------------
+
+The ring went through five failures before the three-stage design of
+``circuits/tot_osc.sp``, each seen in ``signoff sim`` runs of the osc bench
+at tt during design.
+
+- A starving device below the stage's switch shared its charge with the
+  output at every fall, so the ring ran near 1 GHz at a small swing with
+  about 30 uA of crossbar current. The starving device now sits between the
+  output and the switch.
+- Both sides starved, with a local PMOS diode, swung only 0.1 to 0.85 V,
+  because the PMOS mirror was too weak, and pulling the diode node to
+  ``vssd`` at the stop shorted the diode (36 uA stopped). Only the
+  pull-downs are starved now, so the ring needs no local bias branch and a
+  stopped ring draws leakage alone.
+- Three inverters on the ring node cost about 2.5 uA of crossbar current,
+  and one inverter gave a 0.5 ns rise. ``clk`` is now taken from n1
+  through two inverters.
+- A stop window of n2 low and clk high, through a slow ratioed gate,
+  closed about 1 ns before clk fell, and one stop in the sweep took 1.09
+  periods. The window is now clk high alone, and the worst stop is 0.82
+  of a period.
+- A foot of 0.5 um units against branches drawn as one device with two
+  fingers gave a mirror ratio of 199 to 272 over the corners. Each branch
+  is now two repeated instances of the foot's unit, which gives 227 to 237
+  (a DC run of the mirror at each corner, outside the repository).
+
+At a 1 ns largest time step the ring read 197 MHz where 5, 20 and 50 ps
+steps agree within 0.1 MHz. The osc bench therefore runs the ring at 20 ps
+and the runt sweep at 50 ps.
+
+1.37 Pixel logic
+----------------
+
+Icarus 13 returned 1 from ``$isunknown`` on a concatenation of known
+values, so the reset checks of the logic bench use an XOR reduction
+instead. Yosys's ``insbuf`` put four buffers on the trim outputs until
+``opt_clean -purge`` ran before it (973 to 958 um2 of cells). The bench's
+ideal ring first made no edge after ``en`` fell, so removing the
+saturation gate failed nothing; its ring can now run one period late, and
+the same removal fails five checks. Of 19 slips tried on copies of the
+RTL, 18 failed the bench. The one that passes drops ``shutter`` from
+``en``, which changes nothing, because ``seen`` already clears at the
+shutter's fall.
+
+1.38 The pixel bench's hand-over
+--------------------------------
+
+The first sequence of the pixel bench gave every chain operation a
+hand-over pulse. A configuration right after a readout then shifted 18
+times, because ``shift`` stays set until the shutter opens, and the new
+word landed one place off, as reading the sequence against the logic's
+hand-over rule showed before any run. The sequence now gives the hand-over pulse only to the first chain operation
+after the reset or a frame.
+
+1.39 The behaviour report on the drawn channel
+---------------------------------------------
+
+The report's reader of the threshold bench rejects any line it does not
+list, and the bench had gained three injection figures since the report
+last ran, so ``make behaviour`` would have failed at its end. The reader
+now lists them. The report also named the revision read after its runs,
+which a commit during the 21-minute run would have made wrong, and it now
+reads the revision before them.
+
 2. Cases checked and found not to hold
 ======================================
 

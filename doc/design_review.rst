@@ -150,9 +150,9 @@ bare MIM unit. The table below keeps its findings in the same form.
 
 The plan for the pixel (every block drawn, the test-pulse injection, the
 time-over-threshold counter and the supply) was reviewed once, by reading and
-by arithmetic on the kit's models and Liberty files. P3, P4, P5, P9 and P10
-belong to the time-over-threshold step, which is not built yet, and stand
-in the pending list. The table below keeps the findings in the same form.
+by arithmetic on the kit's models and Liberty files. P4 and P5 belong to the
+column and the logic's flow, which are not built yet, and stand in the
+pending list. The table below keeps the findings in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -191,20 +191,26 @@ in the pending list. The table below keeps the findings in the same form.
      - serious
      - Oscillator gated by ``shutter`` and the mask, shadow configuration
        register loaded on one strobe, reset that masks the pixel.
-     - Not built yet (pending ``pixel_logic``).
+     - Logic bench (row ``logic_bench``, on the RTL and on the mapped
+       cells): hits during a shift, across both shutter edges, a strobe
+       while counting, a reset in every state. Pixel bench (row
+       ``tot_codes``): every shadow word read back through the chain.
    * - P4
      - Oscillators on the analog supply stopping together step it by
        about 3 mV, which fires every quiet pixel.
      - serious
      - ``tot_osc`` and ``pixel_logic`` on ``vddd`` and ``vssd``.
-     - Not built yet (pending ``column_slice``).
+     - ``tot_osc`` and ``pixel_logic`` sit on ``vddd`` and ``vssd`` in the
+       pixel bench, which measures that supply apart. The column-slice
+       bench is not built yet (pending ``column_slice``).
    * - P5
      - A one-corner timing check misses setup of the counter at the slow
        corner and hold of the shift path at the fast one.
      - serious
      - Setup at the slow and hold at the fast Liberty corner with a 5 %
        derate, the oscillator clock plus 10 %, two abutted pixels.
-     - Not built yet (pending ``pixel_logic``).
+     - Not built yet: the flow comes with the drawn ring (pending rows
+       ``logic_setup_slack``, ``logic_hold_slack`` and ``logic_drc``).
    * - P6
      - The ENC cost of C_inj was counted for one unit, not four.
      - moderate
@@ -230,11 +236,79 @@ in the pending list. The table below keeps the findings in the same form.
      - An asynchronous stop of the ring leaves a runt pulse that can lose
        half the count at a carry.
      - moderate
-     - A counter that a runt changes by one count at most.
-     - Not built yet (pending ``tot_osc``).
+     - A ring whose stop latch clears only while ``clk`` is high, so it
+       always ends a full high phase, and a ripple counter.
+     - The osc bench sweeps the stop across one period with a 3-bit ripple
+       counter as load at every corner (rows ``osc_runt`` and
+       ``osc_runt_step``), and the logic bench clocks runts into the
+       counter.
    * - P10
      - The ring alone draws about 10 uW at 200 MHz, and flip-flop leakage
        at 70 C is 5 to 15 nW each.
      - moderate
-     - Budgets of 20 uW counting and 0.2 uW between hits.
-     - Not built yet (pending ``tot_osc`` and ``pixel_logic``).
+     - Budgets replaced by those of T3 and T5.
+     - Pixel bench power figures (rows ``pixel_counting_power`` and
+       ``pixel_idle_power``).
+
+4. Time-over-threshold findings
+===============================
+
+Section 8.3 of the plan, rewritten for the time-over-threshold step, was
+reviewed once more against the whole plan. The table below keeps its
+findings. T4 belongs to the whole pixel drawn, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A hit held across the shutter's fall (code 0, a noisy pixel, a
+       deposit past full scale) hands its counter to ``rd_clk`` at a random
+       time during readout and shifts every word behind it by one bit.
+     - serious
+     - ``en`` falls with ``hit``, with ``shutter`` or at full scale. The
+       counter passes to ``rd_clk`` only on the first falling edge of
+       ``rd_clk``, at least 20 ns after the shutter's fall.
+     - Logic bench (hit held across the fall, saturation) and pixel bench
+       (a 20000 e- hit held across the fall, read out while ``hit`` is
+       still high), rows ``logic_bench`` and ``tot_codes``.
+   * - T2
+     - A count compared with edges at the counter's own clock pin passes a
+       dead pixel, an enable released late and chatter in event mode.
+     - serious
+     - The expected count is round(f_osc t_hit), one either way, with
+       t_hit the width of ``hit`` at the logic's input and f_osc measured
+       at ``clk`` in the same run. Event mode reads exactly 3, a masked
+       pixel reads 0 with no edge at ``clk``, and ``clk`` has no edge
+       while ``shutter`` is low.
+     - Pixel bench at every corner (row ``tot_codes``).
+   * - T3
+     - A synchronous 10-bit counter takes about 90 uW of clock energy at
+       200 MHz.
+     - serious
+     - A ripple counter, so only the first stages run at the ring's rate.
+       Counting budget 40 uW at tt.
+     - Pixel bench (row ``pixel_counting_power``).
+   * - T4
+     - The flow's tap cells join ``vssd`` to ``vss`` through the one
+       p-substrate.
+     - serious
+     - Deep n-well for the digital blocks, or one ground said plainly.
+     - Not built yet: the whole pixel drawn and the column-slice bench
+       (pending ``column_slice``).
+   * - T5
+     - A diode reference for the ring's starving current flows between
+       hits, and a bench that draws ``ibias_osc`` from ``vdd`` leaves it out
+       of the digital figure.
+     - serious
+     - The ring takes a gate voltage from the column's foot and starves
+       only its pull-downs, so a stopped ring has no bias branch. The
+       bench draws the foot's 9 nA from ``vddd`` and counts it.
+     - Osc bench (stopped current) and pixel bench (row
+       ``pixel_idle_power``) at every corner.
+

@@ -11,6 +11,14 @@ while the pulse is above it. A test-pulse injection block beside the channel
 puts a known charge on the input, so that a chip can equalise the thresholds
 of its pixels.
 
+The pixel measures its charge by time over threshold. While `hit` is high,
+a current-starved ring oscillator on the digital supply (`vddd`, `vssd`)
+clocks a 10-bit ripple counter in the pixel logic, which also holds the
+pixel's configuration and hands the count to a readout chain that runs
+along the column. The ring and the logic are simulated at transistor level
+with the channel; the ring is not drawn yet, and the logic is Yosys's
+netlist of the kit's standard cells.
+
 The front end is a port of a low-power 65 nm design. Three things changed on
 the way. The supply is 1.8 V. The feedback capacitor is one drawable
 1 x 1 um MIM unit of about 2.65 fF. SKY130's PMOS devices have a subthreshold
@@ -29,9 +37,16 @@ source.
  50 fF ─────────┴─►┤ core                     ├──────►┤ discriminator ├──────►
  ileak             │  csa      amplifier      │       └─────▲─────────┘
                    │  feedback C_F, pair, X   │             │ trimp, trimn
-                   └──────────────────────────┘       ┌─────┴─────────┐
-                                                      │ trim_dac      ├◄── trim[3:0]
-                                                      └───────────────┘
+                   └──────────────────────────┘       ┌─────┴─────────┐  │
+                                                      │ trim_dac      │  │ hit
+                                                      └─────▲─────────┘  ▼
+                                      trim[3:0], tp_en ┌────┴──────────────┐  en  ┌─────────┐
+                              shutter, rd_clk ────────►│ pixel_logic       ├─────►│ tot_osc │
+                              cfg_load, rst_n ────────►│ counter, config,  │◄─────┤ ring    │
+                              chain_in ───────────────►│ chain             │ clk  └─────────┘
+                                                       └────┬──────────────┘
+                                                            └──► chain_out
+      vdd, vss: channel and inject                 vddd, vssd: tot_osc and pixel_logic
 ```
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics
@@ -76,6 +91,37 @@ channel with its top plates on `in`, and has the following ports.
 
 Every bench of the channel has `inject` on `in` with `tp_en` low. The
 calibration procedure is in the datasheet, section 5.
+
+The ring `tot_osc` in `circuits/tot_osc.sp` runs only while `en` is high and
+stops after a full high phase of `clk`, so a stop never leaves a runt. Its
+starving devices take a gate voltage from a diode at the column's foot,
+which carries 9 nA and is shared by the column, so a stopped ring draws
+leakage alone.
+
+| Port | Direction | Description |
+|---|---|---|
+| en | input | high runs the ring |
+| clk | output | ring output, rests low, about 200 MHz |
+| ibias_osc | analog | gate voltage of the starving devices, from the column's foot |
+| vddd, vssd | supply | digital supply and ground |
+
+The pixel logic `pixel_logic` in `rtl/pixel_logic.sv` has the following
+ports. Its live configuration (trim code, `tp_en`, mask, and the mode:
+time over threshold or event count) loads from a shadow register in the
+chain on a rising edge of `cfg_load` while the shutter is closed. Reset
+masks the pixel and clears `tp_en`.
+
+| Port | Direction | Description |
+|---|---|---|
+| hit | input | from the discriminator |
+| clk | input | from the ring |
+| en | output | runs the ring while `hit`, the shutter and an armed, unsaturated count allow |
+| shutter | input | high opens a frame and clears the counter at its first hit |
+| rd_clk | input | chain clock, only while the shutter is closed; its first pulse after a frame hands the counter over and shifts nothing |
+| cfg_load | input | loads the shadow configuration |
+| rst_n | input | asynchronous reset |
+| chain_in, chain_out | input, output | 17 bits a pixel: the shadow configuration, then the count, most significant bit out first |
+| trim[3:0], tp_en, mask | output | live configuration |
 
 ## Results
 
@@ -160,34 +206,36 @@ is not built yet.
 ## Running it
 
 Two commands set up and run everything on a fresh machine, from the
-repository root. Each creates the Python environment and draws the four
-blocks when they are missing.
+repository root. Each creates the Python environment, draws the four
+blocks and maps the pixel logic onto the kit's cells when they are missing.
 
     make channel          # main job: the whole channel at typical, hit decisions and pulse figures
-    make test             # unit tests, then signoff run on each configuration in signoff/
+    make test             # unit tests beside signoff run on each configuration in signoff/
 
 CI runs `bash .ci/run`, which installs the Debian packages that the flow
 uses (make, patch, git, python3-venv and klayout), checks that ngspice,
-magic, netgen, signoff and the kit under `$PDK_ROOT` are present, and then
-runs `make test` and prints its time.
+magic, netgen, Icarus (iverilog, vvp), Yosys, signoff and the kit under
+`$PDK_ROOT` are present, and then runs `make test` and prints its time.
 
 Further targets serve design work and are not part of CI.
 
 | Target | Result |
 |---|---|
 | `make layout` | `build/gds/BLOCK.gds` of the core, the discriminator, the trim DAC and the injection block, each drawn by `layout/BLOCK.py` |
+| `make logic-netlist` | `build/pixel_logic/pixel_logic.sp`, the pixel logic mapped by Yosys onto sky130_fd_sc_hd cells with the typical Liberty, written as SPICE by `catchpulse/logic_netlist.py` (part of `make build`) |
 | `make layout-plot` | `doc/BLOCK_layout.png` from each GDS |
 | `make budget` | extraction of the drawn core against its capacitance budget |
 | `make crossings` | the shortest benches at the crossings of the operating ranges, written to `doc/crossings.rst` |
 | `make plots` | datasheet curves from transistor runs (pulse shapes, peak, time over threshold, trim), written to `doc/` with `doc/curves.rst` |
 | `make model-records` | the model's long records (efficiency 0 to 3000 e-, ENC against leakage and detector capacitance, time over threshold) as CSV files in `build/model-records/` |
 | `make datasheet` | the datasheet's tables of characteristics and model figures from the last `make test`, in `doc/` |
-| `make behaviour` | supply and leakage steps, double-pulse resolution and charge thresholds of the whole channel, written to `doc/behaviour.rst` |
+| `make behaviour` | supply and leakage steps, double-pulse resolution, the undershoot after 20000 e- and charge thresholds of the whole channel, written to `doc/behaviour.rst` |
 | `make stability-compare` | phase margins of the stability bench against double injection, on the schematic |
 | `make gmid` | the gm/ID tables in `gmid/`, from ngspice sweeps |
-| `make schedule` | the detector pulse trains in `benches/` |
+| `make schedule` | the detector pulse trains and the pixel bench's sequence in `benches/` |
 
-The project needs ngspice (45 or later), Magic, Netgen and KLayout, the
+The project needs ngspice (45 or later), Magic, Netgen, KLayout, Icarus
+Verilog (13), Yosys with `read_slang`, the
 SKY130 kit under `$PDK_ROOT` (there is no default path) and `signoff`, the
 sign-off command installed on the machine. The last line of `signoff run`
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -200,10 +248,11 @@ The table below lists where each part lives.
 
 | Path | Content |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block: csa, feedback, core, discriminator, trim_dac, inject, channel |
+| `circuits/` | one hand-written SPICE subcircuit a block: csa, feedback, core, discriminator, trim_dac, inject, channel, tot_osc |
+| `rtl/` | the pixel logic in SystemVerilog |
 | `layout/` | one gdstk script a drawn block, the layers, rules and drawing primitives they share (`sky130.py`), and the plot script |
-| `benches/` | ngspice decks of the benches and their shared fixture |
-| `catchpulse/` | gm/ID extraction, pulse trains, measurements, bench post-processing, threshold search, the model and its bench, extraction budget, crossings, curves, behaviour and datasheet reports |
+| `benches/` | ngspice decks of the benches, their shared fixture and periphery, and the pixel logic's SystemVerilog testbench |
+| `catchpulse/` | gm/ID extraction, pulse trains, measurements, bench post-processing, threshold search, the model and its bench, extraction budget, crossings, curves, behaviour and datasheet reports, the logic bench and netlist generator, the pixel bench's sequence and figures |
 | `gmid/` | generated gm/ID tables |
 | `signoff/` | sign-off configurations of the channel and of each drawn block, locked limits and the pending list |
 | `crossings/` | configuration of the crossings run, kept out of `signoff/` so that CI does not run it |
