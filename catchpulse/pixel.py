@@ -90,21 +90,23 @@ class Frame:
     config: dict = field(default_factory=configuration)
 
 
-IDLE_WINDOW = (0.2e-6, 0.45e-6)   # after the first frame opens, before its pulse
+# The idle window starts 0.5 us after the shutter opens, once the charge that
+# the shutter's edge couples into vddd has returned.
+IDLE_WINDOW = (0.5e-6, 1.4e-6)
 
 # The frames follow each other as closely as the channel allows, because
-# every microsecond costs about half a CPU-minute on transistors. A pulse
+# every microsecond costs about two CPU-minutes on transistors. A pulse
 # comes 1.5 us after the end of the undershoot that 20000 e- leave.
 FRAMES = (
-    Frame("tot_1500", "tot", 0.7e-6, 1.6e-6, ((1.2e-6, 1500),)),
-    Frame("tot_5000", "tot", 2.2e-6, 3.1e-6, ((2.4e-6, 5000),)),
-    Frame("tot_20000", "tot", 3.7e-6, 6.2e-6, ((3.9e-6, 20000),)),
+    Frame("tot_1500", "tot", 0.7e-6, 2.6e-6, ((2.2e-6, 1500),)),
+    Frame("tot_5000", "tot", 3.2e-6, 4.1e-6, ((3.4e-6, 5000),)),
+    Frame("tot_20000", "tot", 4.7e-6, 7.2e-6, ((4.9e-6, 20000),)),
     # the shutter falls about halfway through the hit, and the readout runs
     # while hit is still high
-    Frame("held_5000", "held", 7.3e-6, 7.7e-6, ((7.5e-6, 5000),)),
-    Frame("event_3", "event", 8.9e-6, 11.1e-6, ((9.1e-6, 5000), (9.8e-6, 5000), (10.5e-6, 5000)),
+    Frame("held_5000", "held", 8.3e-6, 8.7e-6, ((8.5e-6, 5000),)),
+    Frame("event_3", "event", 9.9e-6, 12.1e-6, ((10.1e-6, 5000), (10.8e-6, 5000), (11.5e-6, 5000)),
           configuration(mode=EVENT_MODE)),
-    Frame("masked_5000", "masked", 12.3e-6, 13.1e-6, ((12.5e-6, 5000),), configuration(mask=1)),
+    Frame("masked_5000", "masked", 13.3e-6, 14.1e-6, ((13.5e-6, 5000),), configuration(mask=1)),
 )
 CONFIGURE_AT = 0.1e-6
 RECONFIGURE_BEFORE = 0.6e-6
@@ -331,8 +333,9 @@ def figures(data, vddd, sequence=SEQUENCE, frames=FRAMES):
         else:
             raise ValueError(f"{frame.name}: unknown kind {frame.kind}")
 
-    # no ring edge while the shutter is low
-    closed = np.concatenate(([time[0]], shutter_falls)), np.concatenate((shutter_rises, [time[-1]]))
+    # no ring edge while the shutter is low, but for the last one of a stop
+    # that began at its fall, which the ring may give within one period
+    closed = np.concatenate(([time[0]], shutter_falls + 1 / osc)), np.concatenate((shutter_rises, [time[-1]]))
     stray = sum(int(np.sum((clock > low) & (clock < high))) for low, high in zip(*closed))
     results["closed_clk_edges"] = stray
     wrong += stray != 0

@@ -88,7 +88,11 @@ module pixel_logic (
 
     // First stage: ring edges in ToT mode, the fall of each hit in event
     // mode. Gated by saturated, so no edge reaches it at full scale.
-    assign ripple_clk[0] = (event_mode ? (~hit & seen) : clk) & ~saturated;
+    // The event clock takes shutter, not seen: seen rises just after the
+    // first hit's edge, while a slow hit from the discriminator can still
+    // read low, and NOT hit AND seen then pulsed once at that rise. The
+    // counter is held cleared until seen anyway.
+    assign ripple_clk[0] = (event_mode ? (~hit & shutter) : clk) & ~saturated;
 
     // later stages toggle when the stage before falls (its carry)
     assign ripple_clk[BITS-1:1] = ~count[BITS-2:0];
