@@ -690,6 +690,41 @@ now lists them. The report also named the revision read after its runs,
 which a commit during the 21-minute run would have made wrong, and it now
 reads the revision before them.
 
+1.40 The first runs of the pixel bench
+--------------------------------------
+
+The first run at tt, with ngspice's default truncation tolerance and a
+1 ns largest step, read 293 counts for a hit of 34 ring edges, and the ring
+ran at 176 MHz against the osc bench's 195 MHz. The counter's flip-flops
+toggled falsely on steps that skipped their internal transitions. A run of
+the first frame with ``option trtol=1`` and a 2 ns largest step read 38
+counts for 38 edges at 198 MHz, and the bench now runs so. Its cost is about
+45 CPU-minutes a corner, about half in the ring and a third in the chain's
+shifts, which is why the frames follow each other as closely as the
+channel's recovery allows and the held hit is a 5000 e- one.
+
+The five-corner run on the working tree of revision 3dc7c17 (``signoff
+sim`` of the pixel bench) then gave:
+
+- every time-over-threshold count within one of round(f_osc t_hit) at tt,
+  ss_hot and ss_cold, and every word of the chain intact at every corner;
+- event counts of 4, 7, 4 and 9 for three hits at tt, ss_hot, ss_cold and
+  ff_hot. ``hit`` rises in about 6 ns at the logic's input, and the event
+  clock NOT hit AND seen pulsed once when ``seen`` rose while the slow hit
+  still read low at the clock gate. The event clock is now NOT hit AND
+  shutter; ``seen`` still holds the counter cleared until the first hit;
+- one ``clk`` edge 0.4 to 0.9 ns after the shutter's fall in the held
+  frame, the last edge of a stop that the ring's latch allows within one
+  period. The bench now counts an edge as stray only after that period;
+- idle power of -0.14 to 0.23 uW over a 0.25 us window just after the
+  shutter's rise, where the charge that the shutter's edge couples into
+  ``vddd`` was still returning. The window now runs from 0.5 to 1.4 us
+  after the rise;
+- at ff_hot, a count of 0 for the 1500 e- frame, whose ``en`` rose only at
+  the fall of ``hit``, not explained by the records that the bench saves;
+- 46.6 uW of digital power while counting at tt, against 40 uW (attempt 1
+  on the counting power row).
+
 2. Cases checked and found not to hold
 ======================================
 

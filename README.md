@@ -199,9 +199,37 @@ unit's drain on the wrong sum line, which fails its LVS.
 the core 212 s, and the discriminator, the injection block and the trim
 DAC under 10 s each. The dispersion at ss_hot was 42.9 e- before the pair
 was widened and the trim unit made smaller (design notes, section 1.26).
-The ENC stretch row is printed as missed and gates nothing. The pending
-list, `signoff/pending`, holds it and the time-over-threshold step, which
-is not built yet.
+The ENC stretch row is printed as missed and gates nothing.
+
+### Pixel
+
+The ring and the logic are not drawn yet, so their figures come from the
+schematic of the ring and from Yosys's netlist of the logic, each row
+worst over the five corners. The ring's rows come from `signoff sim
+signoff/catchpulse.toml osc logic` at every corner on revision 3dc7c17,
+and the logic bench's from `signoff sim` of the logic bench on revision
+c093547.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Ring frequency, one dfxtp_1 clock pin as load | 100 to 400 MHz | 160.8 to 242.5 MHz (195.0 at tt) | ss_cold, ff_hot | schematic ring |
+| Runt sweep, counter against full ring edges | at most 1 | 0 (step 1) | every corner | schematic ring, kit cells |
+| Ring supply current while running, foot included | printed | 4.72 to 9.26 uA (6.73 at tt) | ss_cold, ff_hot | schematic ring |
+| Ring supply current stopped, foot included | printed | 13.7 nA | ff_hot | schematic ring |
+| Logic bench failures, RTL and mapped cells | 0 | 0 of 7224 checks | | RTL, kit's cell models |
+
+The pixel bench (`signoff sim` on revision c093547, five corners) read every
+word of the chain intact and, at tt, ss_hot and ss_cold, the 1500 and
+5000 e- counts within one of round(f_osc t_hit). Event mode read 4 to 5
+for three hits, the 20000 e- count at tt read 328 against 320, and the
+counting power was 46.9 uW at tt against 40 uW. These rows stand in
+`signoff/pending` with their figures.
+
+The logic maps onto 82 cells with 26 flip-flops and 958.4 um2 of cell
+area. The planted logic fault, a live configuration that loads on a strobe
+while the shutter is open, fails 144 checks of the logic bench on a patched
+copy. The logic's OpenROAD flow and its setup, hold and DRC rows come with
+the drawn ring and stand in the pending list.
 
 ## Running it
 
