@@ -222,8 +222,9 @@ The pixel bench (`signoff sim` on revision c093547, five corners) read every
 word of the chain intact and, at tt, ss_hot and ss_cold, the 1500 and
 5000 e- counts within one of round(f_osc t_hit). Event mode read 4 to 5
 for three hits, the 20000 e- count at tt read 328 against 320, and the
-counting power was 46.9 uW at tt against 40 uW. These rows stand in
-`signoff/pending` with their figures.
+counting power was 46.9 uW at tt against 40 uW. Those two rows stand in
+`signoff/pending` with their figures. The idle power was -0.002 to 0.035 uW
+at every corner against 0.5 uW, which the sign-off reads as met.
 
 The logic maps onto 82 cells with 26 flip-flops and 958.4 um2 of cell
 area. The planted logic fault, a live configuration that loads on a strobe
