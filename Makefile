@@ -71,15 +71,29 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# The channel's configuration runs on every core, and the drawn blocks' own
+# configurations run one after another beside it on two more, since the
+# channel's last runs (the pixel bench at five corners) leave cores free for
+# about half an hour. The channel's log is printed as it runs, the blocks'
+# logs once both lanes are done.
+MAIN_CONFIG   := signoff/catchpulse.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: build pending
 	@mkdir -p build
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
-	  code=$${PIPESTATUS[0]}; \
-	  echo "== $$name: $$(tail -n 1 build/signoff-$$name.log) in $$(( $$(date +%s) - start )) s"; \
-	  [ $$code -eq 0 ] || status=1; \
-	done; \
+	@blocks() { \
+	  code=0; \
+	  for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); start=$$(date +%s); \
+	    $(SIGNOFF) run $$config -j 2 > build/signoff-$$name.log 2>&1 || code=1; \
+	    echo "== $$name: $$(tail -n 1 build/signoff-$$name.log) in $$(( $$(date +%s) - start )) s" \
+	      >> build/signoff-$$name.log; \
+	  done; \
+	  return $$code; }; \
+	blocks & lane=$$!; \
+	name=$$(basename $(MAIN_CONFIG) .toml); start=$$(date +%s); \
+	$(SIGNOFF) run $(MAIN_CONFIG) 2>&1 | tee build/signoff-$$name.log; status=$${PIPESTATUS[0]}; \
+	echo "== $$name: $$(tail -n 1 build/signoff-$$name.log) in $$(( $$(date +%s) - start )) s"; \
+	wait $$lane || status=1; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status

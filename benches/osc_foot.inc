@@ -32,7 +32,7 @@ XT10 y9   gate bottom foot_ten
 
 * The foot's reference is drawn from vddd, so it counts in the digital
 * supply current of a one-pixel bench.
-.param iref=9n
+.param iref=6.5n
 Iref   vddd ibias_osc {iref}
 Cline  ibias_osc 0 100f
 Xfoot  ibias_osc 0 foot

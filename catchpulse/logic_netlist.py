@@ -131,6 +131,11 @@ def yosys_script(rtl, liberty, json_path, verilog_path):
         f"abc -liberty {liberty} {dont_use}",
         # purge first, so that an output port is not a buffered alias of an inner net
         "opt_clean -purge",
+        # hit comes from the discriminator's last inverter with a rise of 6 to
+        # 10 ns, beyond the library's 1.5 ns largest input slew, and clocks the
+        # seen and event flip-flops, so one buffer squares it for every load,
+        # as the flow's port buffering will
+        f"iopadmap -bits -inpad {BUFFER_CELL} X:A w:hit",
         f"hilomap -singleton -hicell {TIE_CELL} HI -locell {TIE_CELL} LO",
         f"insbuf -buf {BUFFER_CELL} A X",
         "opt_clean -purge",

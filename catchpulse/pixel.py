@@ -95,8 +95,9 @@ class Frame:
 IDLE_WINDOW = (0.5e-6, 1.4e-6)
 
 # The frames follow each other as closely as the channel allows, because
-# every microsecond costs about two CPU-minutes on transistors. A pulse
-# comes 1.5 us after the end of the undershoot that 20000 e- leave.
+# each microsecond between hits costs about a CPU-minute on transistors,
+# and each microsecond of a running ring about eight. A pulse comes 1.5 us
+# after the end of the undershoot that 20000 e- leave.
 FRAMES = (
     Frame("tot_1500", "tot", 0.7e-6, 2.6e-6, ((2.2e-6, 1500),)),
     Frame("tot_5000", "tot", 3.2e-6, 4.1e-6, ((3.4e-6, 5000),)),
@@ -109,7 +110,6 @@ FRAMES = (
     Frame("masked_5000", "masked", 13.3e-6, 14.1e-6, ((13.5e-6, 5000),), configuration(mask=1)),
 )
 CONFIGURE_AT = 0.1e-6
-RECONFIGURE_BEFORE = 0.6e-6
 STOP_AFTER = 0.2e-6
 COUNTING_FRAME = "tot_20000"
 COUNTING_MARGIN = 50e-9
@@ -179,15 +179,17 @@ class _Builder:
 
 
 def build(frames=FRAMES):
+    """The periphery's lines for the frames in turn.
+
+    Each frame's readout shifts in the next frame's configuration, which a
+    strobe then loads, so the chain makes one pass a frame.
+    """
     builder = _Builder()
     builder.level("rst_n", RESET_LOW, 1)
     config = frames[0].config
     end = builder.configure(CONFIGURE_AT, config)
     pulses = []
-    for frame in frames:
-        if frame.config != config:
-            end = builder.configure(max(end, frame.opens - RECONFIGURE_BEFORE), frame.config)
-            config = frame.config
+    for index, frame in enumerate(frames):
         if frame.opens < end:
             raise ValueError(f"{frame.name} opens at {frame.opens:.4g} s, before the chain is done")
         for start, _ in frame.pulses:
@@ -195,7 +197,12 @@ def build(frames=FRAMES):
                 raise ValueError(f"{frame.name}: a pulse at {start:.4g} s lies outside the shutter")
         builder.frame(frame.opens, frame.closes)
         pulses += frame.pulses
-        end = builder.exchange(frame.closes + GUARD, frame.name, config)
+        following = frames[index + 1].config if index + 1 < len(frames) else config
+        end = builder.exchange(frame.closes + GUARD, frame.name, following)
+        if following != config:
+            builder.pulse("cfg_load", end, LOAD_WIDTH)
+            end += LOAD_WIDTH + RD_PERIOD
+            config = following
     return Sequence(builder.lines, pulses, builder.exchanges, end + STOP_AFTER)
 
 

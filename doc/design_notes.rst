@@ -725,6 +725,73 @@ sim`` of the pixel bench) then gave:
 - 46.6 uW of digital power while counting at tt, against 40 uW (attempt 1
   on the counting power row).
 
+1.41 False counts from the simulator's time step
+------------------------------------------------
+
+The wrong counts of section 1.40 came from the simulation, not from the
+circuit. Runs of the ring and the mapped logic alone, with an ideal
+250 ns hit at ff_cold (debug decks outside the repository, each settled
+against one reference), gave:
+
+- 64 counts for 53 ring edges with ``trtol=1`` and a 0.5 ns largest step,
+  and 110 with Gear integration and ``reltol=3e-4``. The first flip-flop
+  toggled on some falling edges of ``clk`` too, at the moment its slave
+  closes, in steps of 0.2 to 0.5 ns that jumped over the internal clock's
+  transition;
+- 54 counts (53 by the edges and the ring's own frequency) in the
+  reference, Gear with ``reltol=1e-4`` and a step forced to 10 ps over the
+  hit (150118 points, 45 minutes), and the same count at every setting
+  whose step stayed under about 0.2 ns while the ring ran.
+
+In the whole pixel at ff_hot, ``seen`` missed the first hit: one 0.8 ns
+step carried the slow ``hit`` edge across the flip-flop's clock inverters
+and left its master overwritten. With ``hit`` buffered, one 1 ns step later
+carried the buffer's whole output edge and ``seen`` again missed a hit
+(the 20000 e- frame at ff_cold). The truncation-error control of ngspice
+45 does not reject these steps with the kit's models.
+
+The pixel bench therefore holds the step under 0.2 ns where it matters
+and nowhere else: a pacer, a sine on a capacitor of its own whose
+amplitude follows ``en`` and each edge of ``hit``, sets the step to about a
+tenth of its 1.4 ns period. Against a global 0.1 ns step it costs 77
+instead of 76 points a ring period and no points between hits. KLU solves
+the matrix in about two thirds of the time of the default solver. The
+frames now also take the next configuration in through the readout of the
+frame before, so the chain makes one pass a frame.
+
+``hit`` itself rises in 6 to 10 ns from the discriminator's last
+inverter, beyond the library's largest input slew of 1.5 ns, and clocks
+both ``seen`` and the event counter. The netlist generator now puts one
+sky130_fd_sc_hd__buf_1 on it, as the flow's port buffering will.
+
+The five-corner run of the pixel bench with the pacer, the buffer and the
+6.5 nA reference of section 1.42 (``signoff sim`` of the working tree
+committed with this note) read every time-over-threshold count within one
+of round(f_osc t_hit) at every corner, every word of the chain intact, no
+``clk`` edge while the shutter was closed, and 0 for the masked pixel. It
+took 27 to 35 minutes a corner. Event mode read 3 at tt, ss_hot and
+ff_cold, but 7 at ss_cold and 5 at ff_hot (attempt 3 on ``tot_codes``).
+A run of the event frame alone at ss_cold, from a fresh configuration,
+read 3 and clocked the counter only at the falls of ``hit``, so the extra
+counts depend on what comes before the frame in the whole sequence; the
+records saved do not show which edge adds them.
+
+1.42 Counting power, attempt 2
+------------------------------
+
+Attempt 1 was the ring and ripple counter of section 1.36 at 9 nA of foot
+reference: 46.9 uW at tt and 201 MHz, 0.23 pJ a count. About a quarter is
+the ring and its output inverters; the rest is the logic, in which the
+first flip-flop, the three gates of its clock path and the count's fan-out
+into the chain multiplexers and the saturation gate switch at every
+period. Attempt 2 lowers the foot reference to 6.5 nA. The ring then runs
+at 122.7 to 189.9 MHz over the corners (150.8 at tt, ``signoff sim`` of
+the osc bench at every corner on the working tree committed with this
+note), still inside 100 to 400 MHz, and one count is about 83 e-
+at tt, under the channel's ENC. The energy a count is unchanged; the
+power follows the frequency: 34.9 uW at tt in the five-corner run of the
+pixel bench above, against 40 uW, so the row is met.
+
 2. Cases checked and found not to hold
 ======================================
 

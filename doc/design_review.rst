@@ -275,7 +275,7 @@ findings. T4 belongs to the whole pixel drawn, which is not built yet.
        counter passes to ``rd_clk`` only on the first falling edge of
        ``rd_clk``, at least 20 ns after the shutter's fall.
      - Logic bench (hit held across the fall, saturation) and pixel bench
-       (a 20000 e- hit held across the fall, read out while ``hit`` is
+       (a 5000 e- hit held across the fall, read out while ``hit`` is
        still high), rows ``logic_bench`` and ``tot_codes``.
    * - T2
      - A count compared with edges at the counter's own clock pin passes a
@@ -291,7 +291,8 @@ findings. T4 belongs to the whole pixel drawn, which is not built yet.
      - A synchronous 10-bit counter takes about 90 uW of clock energy at
        200 MHz.
      - serious
-     - A ripple counter, so only the first stages run at the ring's rate.
+     - A ripple counter, so only the first stages run at the ring's rate,
+       and a ring at about 150 MHz at tt (design notes, section 1.42).
        Counting budget 40 uW at tt.
      - Pixel bench (row ``pixel_counting_power``).
    * - T4
@@ -308,7 +309,7 @@ findings. T4 belongs to the whole pixel drawn, which is not built yet.
      - serious
      - The ring takes a gate voltage from the column's foot and starves
        only its pull-downs, so a stopped ring has no bias branch. The
-       bench draws the foot's 9 nA from ``vddd`` and counts it.
+       bench draws the foot's 6.5 nA from ``vddd`` and counts it.
      - Osc bench (stopped current) and pixel bench (row
        ``pixel_idle_power``) at every corner.
 

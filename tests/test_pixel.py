@@ -66,12 +66,21 @@ def test_chain_runs_only_while_the_shutter_is_closed():
 
 def test_configuration_is_loaded_before_its_frame():
     loads = rises("cfg_load")
-    configures = [exchange for exchange in pixel.SEQUENCE.exchanges if exchange.purpose == "configure"]
-    assert len(loads) == len(configures) == 3
+    exchanges = pixel.SEQUENCE.exchanges
+    # the first configuration, then each readout that shifts in a new one
+    assert len(loads) == 3 and exchanges[0].purpose == "configure"
+
+    def loaded_by(load):
+        ends = [exchange.samples[-1] + pixel.SAMPLE_BEFORE + pixel.RD_PERIOD for exchange in exchanges]
+        return next(exchange for exchange, end in zip(exchanges, ends) if abs(end - load) < 1e-12)
+
+    for frame in pixel.FRAMES:
+        last = max(load for load in loads if load < frame.opens)
+        assert loaded_by(last).word_in == frame.config
     event = next(frame for frame in pixel.FRAMES if frame.kind == "event")
-    assert any(load < event.opens for load in loads[1:])
-    assert configures[1].word_in["mode"] == pixel.EVENT_MODE
-    assert configures[2].word_in["mask"] == 1 and configures[0].word_in["trim3"] == 1
+    masked = next(frame for frame in pixel.FRAMES if frame.kind == "masked")
+    assert event.config["mode"] == pixel.EVENT_MODE and masked.config["mask"] == 1
+    assert exchanges[0].word_in["trim3"] == 1
 
 
 def test_reset_is_released_after_the_operating_point():

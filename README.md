@@ -95,13 +95,13 @@ calibration procedure is in the datasheet, section 5.
 The ring `tot_osc` in `circuits/tot_osc.sp` runs only while `en` is high and
 stops after a full high phase of `clk`, so a stop never leaves a runt. Its
 starving devices take a gate voltage from a diode at the column's foot,
-which carries 9 nA and is shared by the column, so a stopped ring draws
+which carries 6.5 nA and is shared by the column, so a stopped ring draws
 leakage alone.
 
 | Port | Direction | Description |
 |---|---|---|
 | en | input | high runs the ring |
-| clk | output | ring output, rests low, about 200 MHz |
+| clk | output | ring output, rests low, about 150 MHz at tt |
 | ibias_osc | analog | gate voltage of the starving devices, from the column's foot |
 | vddd, vssd | supply | digital supply and ground |
 
