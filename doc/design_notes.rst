@@ -771,10 +771,21 @@ of round(f_osc t_hit) at every corner, every word of the chain intact, no
 ``clk`` edge while the shutter was closed, and 0 for the masked pixel. It
 took 27 to 35 minutes a corner. Event mode read 3 at tt, ss_hot and
 ff_cold, but 7 at ss_cold and 5 at ff_hot (attempt 3 on ``tot_codes``).
+The run of ``.ci/run`` on a fresh clone of c3f5575 gave the same figures.
 A run of the event frame alone at ss_cold, from a fresh configuration,
-read 3 and clocked the counter only at the falls of ``hit``, so the extra
-counts depend on what comes before the frame in the whole sequence; the
-records saved do not show which edge adds them.
+read 3 and clocked the counter only at the falls of ``hit``. Reruns of the
+whole sequence up to the end of the event frame at ss_cold and ff_hot,
+saving the counter's stage clocks and bits (debug decks outside the
+repository), show the extra counts: in each, a counter flip-flop whose
+clock did not move flipped in the first step after ``hit`` began to fall
+(bit 2 at ss_cold, bit 0 twice at ff_hot), a step of 0.8 to 0.9 ns that
+followed steps of 1.5 to 2 ns while ``hit`` stood high. The buffered
+``hit`` and every saved stage clock stood still in that step, which points
+to the simulation again, not the circuit. The pacer
+follows only the edges of ``hit`` and engages once it moves; a pacer that
+follows the level of ``hit``, so that a fall always starts under short
+steps, is the next change, at about 1.8 us more of paced time a corner.
+The row has had its three attempts in this step and stays pending.
 
 1.42 Counting power, attempt 2
 ------------------------------

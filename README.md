@@ -205,32 +205,46 @@ The ENC stretch row is printed as missed and gates nothing.
 
 The ring and the logic are not drawn yet, so their figures come from the
 schematic of the ring and from Yosys's netlist of the logic, each row
-worst over the five corners. The ring's rows come from `signoff sim
-signoff/catchpulse.toml osc logic` at every corner on revision 3dc7c17,
-and the logic bench's from `signoff sim` of the logic bench on revision
-c093547.
+worst over the five corners. Every figure in this section comes from the
+run of `.ci/run` on a fresh clone of revision c3f5575 with an empty HOME.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Ring frequency, one dfxtp_1 clock pin as load | 100 to 400 MHz | 160.8 to 242.5 MHz (195.0 at tt) | ss_cold, ff_hot | schematic ring |
+| Ring frequency, one dfxtp_1 clock pin as load | 100 to 400 MHz | 122.7 to 189.9 MHz (150.8 at tt) | ss_cold, ff_hot | schematic ring |
 | Runt sweep, counter against full ring edges | at most 1 | 0 (step 1) | every corner | schematic ring, kit cells |
-| Ring supply current while running, foot included | printed | 4.72 to 9.26 uA (6.73 at tt) | ss_cold, ff_hot | schematic ring |
-| Ring supply current stopped, foot included | printed | 13.7 nA | ff_hot | schematic ring |
+| Ring supply current while running, foot included | printed | 3.56 to 8.04 uA (5.41 at tt) | ss_cold, ff_hot | schematic ring |
+| Ring supply current stopped, foot included | printed | 11.2 nA | ff_hot | schematic ring |
 | Logic bench failures, RTL and mapped cells | 0 | 0 of 7224 checks | | RTL, kit's cell models |
+| Wrong time-over-threshold and event codes | 0 | 1, missed (event mode reads 7 and 5 for three hits) | ss_cold, ff_hot | pixel on transistors |
+| Digital power while counting | at most 40 uW at tt | 34.9 uW | tt | pixel on transistors |
+| Digital power between hits | at most 0.5 uW | 0.031 uW | ff_cold | pixel on transistors |
 
-The pixel bench (`signoff sim` on revision c093547, five corners) read every
-word of the chain intact and, at tt, ss_hot and ss_cold, the 1500 and
-5000 e- counts within one of round(f_osc t_hit). Event mode read 4 to 5
-for three hits, the 20000 e- count at tt read 328 against 320, and the
-counting power was 46.9 uW at tt against 40 uW. Those two rows stand in
-`signoff/pending` with their figures. The idle power was -0.002 to 0.035 uW
-at every corner against 0.5 uW, which the sign-off reads as met.
+Every time-over-threshold count of the pixel bench (1500, 5000 and
+20000 e- and the hit held across the shutter's fall) lies within one of
+round(f_osc t_hit) at every corner, with 20 to 314 counts, and every word
+of the chain arrives intact. Event mode reads 3 at tt, ss_hot and ff_cold.
+The two misses come from single steps of the simulator that flip a
+counter flip-flop as `hit` begins to fall (design notes, section 1.41);
+the row stands in `signoff/pending` after its three attempts. The ring's
+foot reference is 6.5 nA, which sets the frequency and so the counting
+power (design notes, section 1.42).
 
-The logic maps onto 82 cells with 26 flip-flops and 958.4 um2 of cell
-area. The planted logic fault, a live configuration that loads on a strobe
-while the shutter is open, fails 144 checks of the logic bench on a patched
-copy. The logic's OpenROAD flow and its setup, hold and DRC rows come with
-the drawn ring and stand in the pending list.
+That run's `make test` took 4789 s on 8 cores and passed: the channel's
+configuration 4765 s (SIGNOFF OPEN, every failing row on the pending
+list), the core's 1135 s beside it on two cores, the discriminator's,
+the injection block's and the trim DAC's about 33 s each (SIGNOFF PASS),
+and the unit tests 802 s (500 passed). The sign-off starts the pixel bench
+about 30 minutes in, after the channel's earlier rows, and its five runs
+took the last 49 minutes, so the target of 45 minutes for the whole of CI
+is missed.
+
+The logic maps onto 83 cells with 26 flip-flops and 962.2 um2 of cell
+area, one of them the buffer that squares `hit`. The planted logic fault,
+a live configuration that loads on a strobe while the shutter is open,
+fails 144 checks of the logic bench on a patched copy, and the sign-off
+counts it caught. The logic's OpenROAD flow
+and its setup, hold and DRC rows come with the drawn ring and stand in the
+pending list.
 
 ## Running it
 
