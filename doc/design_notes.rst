@@ -734,14 +734,14 @@ circuit. Runs of the ring and the mapped logic alone, with an ideal
 against one reference), gave:
 
 - 64 counts for 53 ring edges with ``trtol=1`` and a 0.5 ns largest step,
-  and 110 with Gear integration and ``reltol=3e-4``. The first flip-flop
-  toggled on some falling edges of ``clk`` too, at the moment its slave
-  closes, in steps of 0.2 to 0.5 ns that jumped over the internal clock's
-  transition;
+  and 110 with Gear integration, ``reltol=3e-4`` and a 2 ns largest step.
+  In the Gear run the first flip-flop also toggled on some falling edges
+  of ``clk``;
 - 54 counts (53 by the edges and the ring's own frequency) in the
   reference, Gear with ``reltol=1e-4`` and a step forced to 10 ps over the
-  hit (150118 points, 45 minutes), and the same count at every setting
-  whose step stayed under about 0.2 ns while the ring ran.
+  hit (150118 points, 45 minutes), and the same count at every other
+  setting tried whose step stayed under about 0.25 ns while the ring ran,
+  and with ``reltol=1e-4`` at either integration method.
 
 In the whole pixel at ff_hot, ``seen`` missed the first hit: one 0.8 ns
 step carried the slow ``hit`` edge across the flip-flop's clock inverters
@@ -754,7 +754,7 @@ The pixel bench therefore holds the step under 0.2 ns where it matters
 and nowhere else: a pacer, a sine on a capacitor of its own whose
 amplitude follows ``en`` and each edge of ``hit``, sets the step to about a
 tenth of its 1.4 ns period. Against a global 0.1 ns step it costs 77
-instead of 76 points a ring period and no points between hits. KLU solves
+instead of 76 points a ring period and adds none between hits. KLU solves
 the matrix in about two thirds of the time of the default solver. The
 frames now also take the next configuration in through the readout of the
 frame before, so the chain makes one pass a frame.
