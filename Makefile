@@ -74,26 +74,26 @@ pending:
 # The channel's configuration runs on every core, and the drawn blocks' own
 # configurations run one after another beside it on two more, since the
 # channel's last runs (the pixel bench at five corners) leave cores free for
-# about half an hour. The channel's log is printed as it runs, the blocks'
-# logs once both lanes are done.
+# about 50 minutes (the run of .ci/run on c3f5575). The channel's log is
+# printed as it runs, the blocks' logs once both lanes are done.
 MAIN_CONFIG   := signoff/catchpulse.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff: build pending
 	@mkdir -p build
-	@blocks() { \
+	@summary() { echo "== $$1: $$(tail -n 1 build/signoff-$$1.log) in $$(( $$(date +%s) - $$2 )) s"; }; \
+	blocks() { \
 	  code=0; \
 	  for config in $(BLOCK_CONFIGS); do \
 	    name=$$(basename $$config .toml); start=$$(date +%s); \
 	    $(SIGNOFF) run $$config -j 2 > build/signoff-$$name.log 2>&1 || code=1; \
-	    echo "== $$name: $$(tail -n 1 build/signoff-$$name.log) in $$(( $$(date +%s) - start )) s" \
-	      >> build/signoff-$$name.log; \
+	    summary $$name $$start >> build/signoff-$$name.log; \
 	  done; \
 	  return $$code; }; \
 	blocks & lane=$$!; \
 	name=$$(basename $(MAIN_CONFIG) .toml); start=$$(date +%s); \
 	$(SIGNOFF) run $(MAIN_CONFIG) 2>&1 | tee build/signoff-$$name.log; status=$${PIPESTATUS[0]}; \
-	echo "== $$name: $$(tail -n 1 build/signoff-$$name.log) in $$(( $$(date +%s) - start )) s"; \
+	summary $$name $$start; \
 	wait $$lane || status=1; \
 	for config in $(BLOCK_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status

@@ -172,10 +172,13 @@ class _Builder:
         self.exchanges.append(Exchange(purpose, samples, dict(config)))
         return first + WORD_BITS * RD_PERIOD
 
+    def load(self, at):
+        """Strobe the shadow configuration into the live one; when the chain is free again."""
+        self.pulse("cfg_load", at, LOAD_WIDTH)
+        return at + LOAD_WIDTH + RD_PERIOD
+
     def configure(self, start, config):
-        end = self.exchange(start, "configure", config)
-        self.pulse("cfg_load", end, LOAD_WIDTH)
-        return end + LOAD_WIDTH + RD_PERIOD
+        return self.load(self.exchange(start, "configure", config))
 
 
 def build(frames=FRAMES):
@@ -200,8 +203,7 @@ def build(frames=FRAMES):
         following = frames[index + 1].config if index + 1 < len(frames) else config
         end = builder.exchange(frame.closes + GUARD, frame.name, following)
         if following != config:
-            builder.pulse("cfg_load", end, LOAD_WIDTH)
-            end += LOAD_WIDTH + RD_PERIOD
+            end = builder.load(end)
             config = following
     return Sequence(builder.lines, pulses, builder.exchanges, end + STOP_AFTER)
 
