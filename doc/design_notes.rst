@@ -803,6 +803,30 @@ at tt, under the channel's ENC. The energy a count is unchanged; the
 power follows the frequency: 34.9 uW at tt in the five-corner run of the
 pixel bench above, against 40 uW, so the row is met.
 
+1.43 Two results stated for bench conditions only
+-------------------------------------------------
+
+Two figures of the README held only under their benches' conditions, which
+the README did not name. Decks outside the repository, not rerun for this
+note, gave:
+
+- Counting power. The pixel bench simulates the logic's cells from the
+  kit's SPICE netlists, which carry no junction areas or wiring. With the
+  cells from their layouts and their parasitic capacitance, the pixel drew
+  52.5 uW from ``vddd`` at tt while ``en`` was high (63.5 uW at ff_hot).
+  The ring and logic alone drew 32.9 uW from the cells' netlists and 52.1
+  uW with their parasitics, at the same ring frequency.
+- Discriminator delay. The delay bench sinks ``trimp`` and ``trimn`` with
+  ideal 135 nA sources. With the trim DAC as the channel instantiates it,
+  at ss_hot and code 8, the delay at 10 mV overdrive was 103 ns, against
+  73 ns for the same deck with ideal sinks. The DAC's own load on those
+  nodes is the difference.
+
+The README now names both benches' conditions and says that, with the
+cells' parasitics and with the trim DAC in place, the counting power misses
+40 uW and the delay misses 80 ns. No circuit, bench or limit is changed
+here.
+
 2. Cases checked and found not to hold
 ======================================
 

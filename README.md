@@ -160,13 +160,16 @@ corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both leakage ends (0 and
 | Wrong decisions on test pulses | 0 | 0 | all corners, both leakage ends | extracted blocks |
 | Output per injected over per detector electron | 0.8 to 1.2 | 1.135 (1.097 at tt) | ff_cold | extracted blocks |
 | Threshold dispersion, code chosen by injection | at most 40 e- rms | 34.5 e- rms | tt, 30 mismatch samples | extracted blocks |
-| Discriminator delay, 10 mV overdrive | at most 80 ns | 65.2 ns (70.6 at the DAC's end split) | ss_hot | extracted discriminator |
+| Discriminator delay, 10 mV overdrive from 20 mV under the trip point, ideal 135 nA sinks in place of the trim DAC | at most 80 ns | 65.2 ns (70.6 with ideal sinks at the DAC's end split) | ss_hot | extracted discriminator |
 | Trim DAC differential nonlinearity | at most 0.5 LSB | 0.39 LSB (sigma 0.08) | tt, 30 mismatch samples | extracted trim DAC |
 | Injection charge with `tp_en` low | at most 5 e- | 0.34 e- | ss_hot | extracted injection block |
 
 The rows from the model's dispersion down to the injection's are the
 project's own, as are the two headroom rows; the last three are the rows of
-the blocks' own configurations. The sign-off's own table labels the
+the blocks' own configurations. With the trim DAC on trimp and trimn, as in
+the channel, the discriminator is slower, and the delay at 10 mV overdrive
+misses 80 ns in decks outside the project's benches (design notes,
+section 1.43). The sign-off's own table labels the
 channel's rows "met on the schematic", and its note names the one schematic
 in those runs: the kit's standard-cell inverter that loads `hit`, which has
 no layout. The gain at tt (50.8 uV/e-) is that of the extracted netlists.
@@ -216,8 +219,13 @@ run of `.ci/run` on a fresh clone of revision c3f5575 with an empty HOME.
 | Ring supply current stopped, foot included | printed | 11.2 nA | ff_hot | schematic ring |
 | Logic bench failures, RTL and mapped cells | 0 | 0 of 7224 checks | | RTL, kit's cell models |
 | Wrong time-over-threshold and event codes | 0 | 1, missed (event mode reads 7 and 5 for three hits) | ss_cold, ff_hot | pixel on transistors |
-| Digital power while counting | at most 40 uW at tt | 34.9 uW | tt | pixel on transistors |
+| Digital power while counting | at most 40 uW at tt | 34.9 uW | tt | pixel on transistors, kit cells without their own parasitics |
 | Digital power between hits | at most 0.5 uW | 0.031 uW | ff_cold | pixel on transistors |
+
+The logic's cells are simulated from the kit's SPICE netlists, which carry
+no junction areas or wiring of their own. With the cells' parasitic
+capacitance the counting power is higher and misses 40 uW at tt in decks
+outside the project's benches (design notes, section 1.43).
 
 Every time-over-threshold count of the pixel bench (1500, 5000 and
 20000 e- and the hit held across the shutter's fall) lies within one of
